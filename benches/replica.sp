@@ -7,14 +7,13 @@ xsup vdd 0 supply
 xref vcm iref vdd 0 references
 xbias iref vbn itrim vdd 0 ibias
 xctl sel_hi sel_lo code0 code1 code2 code3 code4 boost vdd 0 controls hi=1 code={code_hi}
-xdac itrim code0 code1 code2 code3 code4 boost idac vbp vdd 0 trimdac
-xrep vcm idac vf x vbp vdd 0 replica
 vprobe x vf 0 ac 1
 iinj 0 x 0 ac 0
 
-* element followers load the line as in the core
-xhi vcm vcm sel_hi vf vdd 0 fbnet units=1 mw=9.6 ml=9.6
-xlo vcm vcm sel_lo vf vdd 0 fbnet units=10 mw=26.5 ml=26.5
+* the networks' ends at vcm, so every element follower loads the line as in the channel
+xcore vcm vcm vcm itrim sel_hi sel_lo code0 code1 code2 code3 code4 boost vf x rg
++ mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd 0 fbcore
+xwells rg mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd 0 fbcore_wells
 
 .control
 set wr_singlescale

@@ -1,13 +1,14 @@
-.subckt fbcore in out vcm iref sel_hi sel_lo code0 code1 code2 code3 code4 boost vdd vss
+.subckt fbcore in out vcm iref sel_hi sel_lo code0 code1 code2 code3 code4 boost vf vfs rg
++ mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd vss
 
 * BIAS
+* Every well that floats on a signal (m, g, rg) is a port: its junction to the substrate or to
+* the deep n-well is added a level up, where the extraction cannot see it. vf and vfs are
+* joined a level up, so the servo loop can be opened on the drawn core.
 xdac iref code0 code1 code2 code3 code4 boost idac vbp vdd vss trimdac
-xrep vcm idac vf vf vbp vdd vss replica
+xrep vcm idac vf vfs rg vbp vdd vss replica
 
 * NETWORKS
-xhi in out sel_hi vf vdd vss fbnet units=1 mw=9.6 ml=9.6
-xlo in out sel_lo vf vdd vss fbnet units=10 mw=26.5 ml=26.5
-
-* WIRE
-cwvf vf vss 50f
+xhi in out sel_hi vf mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 vdd vss fbnet units=1 mw=9.6 ml=9.6
+xlo in out sel_lo vf ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd vss fbnet units=10 mw=26.5 ml=26.5
 .ends fbcore

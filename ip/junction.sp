@@ -13,3 +13,26 @@
 + cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
 + js=1.4693e-017 jsw=7.41e-018 n=1.0791 bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106
 + eg=1.17 xti=3.0 tref=30 gap1=0.000473 gap2=1110
+
+.subckt fbcore_wells rg mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd vss
+* the extraction leaves out every well's junction to the substrate or to the deep n-well
+* element n-wells, hi then lo
+dmh1 vss mh1 well_nw area=35 pj=24
+dmh2 vss mh2 well_nw area=35 pj=24
+dmh3 vss mh3 well_nw area=35 pj=24
+dmh4 vss mh4 well_nw area=35 pj=24
+dml1 vss ml1 well_nw area=125 pj=60
+dml2 vss ml2 well_nw area=125 pj=60
+dml3 vss ml3 well_nw area=125 pj=60
+dml4 vss ml4 well_nw area=125 pj=60
+* follower p-wells
+dgh1 gh1 vdd well_pwdnw area=12 pj=14
+dgh2 gh2 vdd well_pwdnw area=12 pj=14
+dgh3 gh3 vdd well_pwdnw area=12 pj=14
+dgh4 gh4 vdd well_pwdnw area=12 pj=14
+dgl1 gl1 vdd well_pwdnw area=12 pj=14
+dgl2 gl2 vdd well_pwdnw area=12 pj=14
+dgl3 gl3 vdd well_pwdnw area=12 pj=14
+dgl4 gl4 vdd well_pwdnw area=12 pj=14
+dgr rg vdd well_pwdnw area=80 pj=36
+.ends fbcore_wells

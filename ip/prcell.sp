@@ -1,24 +1,18 @@
-.subckt prcell a b vf vdd vss units=1 mw=9.6 ml=9.6
+.subckt prcell a b m g vf vdd vss units=1 mw=9.6 ml=9.6
 
 * HALVES
 * shared source m, well tied to m
 * m repeats the unit and mult scales its mismatch, so the sum varies as separate units would
 xh1 a g m m sky130_fd_pr__pfet_01v8 w=1 l=1 m={units} mult={units} ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit 1/1, the replica's geometry
 xh2 b g m m sky130_fd_pr__pfet_01v8 w=1 l=1 m={units} mult={units} ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regular vt: lvt sits near v_sg=0 at pA
-dw vss m well_nw area={(2*units+5)*5} pj={2*(2*units+10)}  $ well of both halves
 
 * FOLLOWER
 * isolated p-well with body at its source, so g tracks m at unity slope
 xf vdd m g g sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 4 um2 for matching; w/l=1 keeps i_f high and the gate pole fast
-dp g vdd well_pwdnw area=12 pj=14  $ p-well to deep n-well
 xs g vf vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the replica sink
 
 * FEEDBACK CAPACITORS
 * bottom plates on the joints a and b, top plates on m
 xca m a sky130_fd_pr__cap_mim_m3_1 w={mw} l={ml}
 xcb m b sky130_fd_pr__cap_mim_m3_1 w={mw} l={ml}
-
-* WIRE
-cwm m vss 1f
-cwg g vss 1f
 .ends prcell

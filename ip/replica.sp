@@ -1,4 +1,4 @@
-.subckt replica vcm idac vf vfs vbp vdd vss
+.subckt replica vcm idac vf vfs rg vbp vdd vss
 
 * REPLICA HALF
 * m_units = 49 hi units, centred for the typical code; source and well at vcm, drain takes idac alone
@@ -6,9 +6,8 @@ xr idac rg vcm vcm sky130_fd_pr__pfet_01v8 w=1 l=1 m=49 mult=49 ad=0.29 as=0.29 
 
 * REPLICA FOLLOWER
 * eight of the element follower and sink, at eight times the current: their mismatch moves
-* every element at once. vfs is vf joined outside, so the servo loop can be opened.
+* every element at once. vfs is vf joined a level up, so the servo loop can be opened.
 xf vdd vcm rg rg sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-dp rg vdd well_pwdnw area=80 pj=36
 xs rg vfs vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SERVO
@@ -18,7 +17,4 @@ xn1 vf idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 xn2 vf vf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ 1/8 of a sink: fast enough for the loop, under the bias when boosted at ss_cold
 xcc idac vf sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ miller across the inverting stage: splits the idac and vf poles
 
-* WIRE
-cwr rg vss 10f
-cwf vf vss 30f
 .ends replica

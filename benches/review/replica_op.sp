@@ -14,7 +14,9 @@ vsh sh 0 {vdd}
 vsl sl 0 0
 vc4 c4 0 {vdd}
 vb b 0 0
-xcore in out vcm iref sh sl 0 0 0 0 c4 b vdd 0 fbcore
+xcore in out vcm iref sh sl 0 0 0 0 c4 b vf vf rg
++ mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd 0 fbcore
+xwells rg mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd 0 fbcore_wells
 
 .control
 * a threshold step of n UT ln(1.02) moves the sink current by 2 %
