@@ -6,5 +6,6 @@
 .include ip/fbcore.sp
 .include ip/ota.sp
 .include ip/ibias.sp
+.include ip/clamp.sp
 .include ip/bufcol.sp
 .include ip/channel.sp
