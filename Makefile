@@ -8,7 +8,7 @@ RTL      := $(wildcard rtl/*.sv)
 COSIM    := chanctl_cosim
 BENCHES  := ac loop noise replica idd chop powerup range overload lin
 
-.PHONY: rtl cosim test check tt signoff review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 clean
+.PHONY: rtl cosim test check tt signoff review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings clean
 .DELETE_ON_ERROR:
 
 # RTL
@@ -43,7 +43,7 @@ tt: rtl
 	@set -e; for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | head -n 1; done
 
 # DESIGN REVIEW RUNS
-review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7
+review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings
 
 review-r1: rtl
 	@set -e; mkdir -p doc/review; : > doc/review/powerup.txt; \
@@ -72,6 +72,9 @@ review-r6: rtl
 
 review-r7:
 	$(PYTHON) -m aegpyro.review flicker
+
+review-crossings:
+	$(PYTHON) -m aegpyro.review crossings
 
 $(BUILD):
 	mkdir -p $@

@@ -29,7 +29,7 @@ foreach step -0.67m 0 0.67m
   let replica_ratio = @m.xcore.xrep.xr.msky130_fd_pr__pfet_01v8[id] / idac
   let follower_ratio = @m.xcore.xrep.xs.msky130_fd_pr__nfet_01v8[id] / idac
   let element_ratio = @m.xcore.xhi.x1.xs.msky130_fd_pr__nfet_01v8[id] / idac
-  let gate_headroom_v = v(xcore.xhi.x1.g)
+  let gate_headroom_v = v(gh1)
   echo "step $step"
   print replica_ratio follower_ratio element_ratio gate_headroom_v
 end
