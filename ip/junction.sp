@@ -17,22 +17,22 @@
 .subckt fbcore_wells rg mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd vss
 * the extraction leaves out every well's junction to the substrate or to the deep n-well
 * element n-wells, hi then lo
-dmh1 vss mh1 well_nw area=35 pj=24
-dmh2 vss mh2 well_nw area=35 pj=24
-dmh3 vss mh3 well_nw area=35 pj=24
-dmh4 vss mh4 well_nw area=35 pj=24
-dml1 vss ml1 well_nw area=125 pj=60
-dml2 vss ml2 well_nw area=125 pj=60
-dml3 vss ml3 well_nw area=125 pj=60
-dml4 vss ml4 well_nw area=125 pj=60
+dmh1 vss mh1 well_nw area=12.07 pj=14.18
+dmh2 vss mh2 well_nw area=12.07 pj=14.18
+dmh3 vss mh3 well_nw area=12.07 pj=14.18
+dmh4 vss mh4 well_nw area=12.07 pj=14.18
+dml1 vss ml1 well_nw area=78.02 pj=60.62
+dml2 vss ml2 well_nw area=78.02 pj=60.62
+dml3 vss ml3 well_nw area=78.02 pj=60.62
+dml4 vss ml4 well_nw area=78.02 pj=60.62
 * follower p-wells
-dgh1 gh1 vdd well_pwdnw area=12 pj=14
-dgh2 gh2 vdd well_pwdnw area=12 pj=14
-dgh3 gh3 vdd well_pwdnw area=12 pj=14
-dgh4 gh4 vdd well_pwdnw area=12 pj=14
-dgl1 gl1 vdd well_pwdnw area=12 pj=14
-dgl2 gl2 vdd well_pwdnw area=12 pj=14
-dgl3 gl3 vdd well_pwdnw area=12 pj=14
-dgl4 gl4 vdd well_pwdnw area=12 pj=14
-dgr rg vdd well_pwdnw area=80 pj=36
+dgh1 gh1 vdd well_pwdnw area=25 pj=20
+dgh2 gh2 vdd well_pwdnw area=25 pj=20
+dgh3 gh3 vdd well_pwdnw area=25 pj=20
+dgh4 gh4 vdd well_pwdnw area=25 pj=20
+dgl1 gl1 vdd well_pwdnw area=25 pj=20
+dgl2 gl2 vdd well_pwdnw area=25 pj=20
+dgl3 gl3 vdd well_pwdnw area=25 pj=20
+dgl4 gl4 vdd well_pwdnw area=25 pj=20
+dgr rg vdd well_pwdnw area=200 pj=160
 .ends fbcore_wells
