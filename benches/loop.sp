@@ -18,8 +18,9 @@ xota vcm in x vbn vdd 0 ota
 vprobe x out 0 ac 1
 iinj 0 x 0 ac 0
 xcore in out vcm itrim sel_hi sel_lo code0 code1 code2 code3 code4 boost vf vf rg
-+ mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd 0 fbcore
-xwells rg mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd 0 fbcore_wells
++ mh1 mh2 mh3 mh4 mh5 mh6 gh1 gh2 gh3 gh4 gh5 gh6
++ ml1 ml2 ml3 ml4 ml5 ml6 gl1 gl2 gl3 gl4 gl5 gl6 vdd 0 fbcore
+xwells rg mh1 mh2 mh3 mh4 mh5 mh6 gh1 gh2 gh3 gh4 gh5 gh6 ml1 ml2 ml3 ml4 ml5 ml6 gl1 gl2 gl3 gl4 gl5 gl6 vdd 0 fbcore_wells
 xclamp in out vcm 0 clamp
 xbuf out col col_sel vbn vdd 0 bufcol
 cwin in 0 20f

@@ -12,8 +12,9 @@ iinj 0 x 0 ac 0
 
 * the networks' ends at vcm, so every element follower loads the line as in the channel
 xcore vcm vcm vcm itrim sel_hi sel_lo code0 code1 code2 code3 code4 boost vf x rg
-+ mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd 0 fbcore
-xwells rg mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd 0 fbcore_wells
++ mh1 mh2 mh3 mh4 mh5 mh6 gh1 gh2 gh3 gh4 gh5 gh6
++ ml1 ml2 ml3 ml4 ml5 ml6 gl1 gl2 gl3 gl4 gl5 gl6 vdd 0 fbcore
+xwells rg mh1 mh2 mh3 mh4 mh5 mh6 gh1 gh2 gh3 gh4 gh5 gh6 ml1 ml2 ml3 ml4 ml5 ml6 gl1 gl2 gl3 gl4 gl5 gl6 vdd 0 fbcore_wells
 
 .control
 set wr_singlescale

@@ -1,4 +1,4 @@
-.subckt prcell a b m g vf vdd vss units=1 mw=9.6 ml=9.6
+.subckt prcell a b m g vf vdd vss units=1 mw=8.35 ml=8.35
 
 * HALVES
 * shared source m, well tied to m
@@ -12,7 +12,9 @@ xf vdd m g g sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 
 xs g vf vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same as the replica sink
 
 * FEEDBACK CAPACITORS
-* bottom plates on the joints a and b, top plates on m
-xca m a sky130_fd_pr__cap_mim_m3_1 w={mw} l={ml}
-xcb m b sky130_fd_pr__cap_mim_m3_1 w={mw} l={ml}
+* two units a half, bottom plates on the joints a and b, top plates on m
+xca1 m a sky130_fd_pr__cap_mim_m3_1 w={mw} l={ml}
+xca2 m a sky130_fd_pr__cap_mim_m3_1 w={mw} l={ml}
+xcb1 m b sky130_fd_pr__cap_mim_m3_1 w={mw} l={ml}
+xcb2 m b sky130_fd_pr__cap_mim_m3_1 w={mw} l={ml}
 .ends prcell

@@ -30,8 +30,9 @@ vsl sl 0 0
 vc4 c4 0 {vdd}
 vb b 0 0
 xcore in out vcm itrim sh sl 0 0 0 0 c4 b vf vf rg
-+ mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd 0 fbcore
-xwells rg mh1 mh2 mh3 mh4 gh1 gh2 gh3 gh4 ml1 ml2 ml3 ml4 gl1 gl2 gl3 gl4 vdd 0 fbcore_wells
++ mh1 mh2 mh3 mh4 mh5 mh6 gh1 gh2 gh3 gh4 gh5 gh6
++ ml1 ml2 ml3 ml4 ml5 ml6 gl1 gl2 gl3 gl4 gl5 gl6 vdd 0 fbcore
+xwells rg mh1 mh2 mh3 mh4 mh5 mh6 gh1 gh2 gh3 gh4 gh5 gh6 ml1 ml2 ml3 ml4 ml5 ml6 gl1 gl2 gl3 gl4 gl5 gl6 vdd 0 fbcore_wells
 xbuf out col col_sel vbn vdd 0 bufcol
 vsel col_sel 0 {vdd}
 ccol col 0 2p
