@@ -8,7 +8,7 @@ RTL      := $(wildcard rtl/*.sv)
 COSIM    := chanctl_cosim
 BENCHES  := ac loop noise replica idd chop powerup range overload lin
 
-.PHONY: rtl cosim test check tt signoff review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings clean
+.PHONY: rtl cosim test check tt signoff review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings review-recover review-swing layout layout-png extract clean
 .DELETE_ON_ERROR:
 
 # RTL
@@ -30,7 +30,7 @@ $(BUILD)/chanctl.sp: ip/chanctl.sp | $(BUILD)
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
@@ -51,7 +51,7 @@ review-r1: rtl
 	  echo "$$corner $$case: $$($(SIGNOFF) sim $(CONFIG) powerup --corner $$corner --at $$case | head -n 1)" | tee -a doc/review/powerup.txt; \
 	done; done
 
-review-r2:
+review-r2: extract
 	$(PYTHON) -m aegpyro.review replica_op
 
 review-r3:
@@ -61,7 +61,7 @@ review-r4: rtl
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 40 | head -n 3
 	$(PYTHON) -m aegpyro.review trim
 
-review-r5:
+review-r5: extract
 	$(PYTHON) -m aegpyro.review fbnet_cf
 
 review-r6: rtl
@@ -70,11 +70,48 @@ review-r6: rtl
 	  start=$$(date +%s); line=$$($(SIGNOFF) sim $(CONFIG) chop --corner tt --at clockfree=$$free | head -n 1); \
 	  echo "clockfree=$$free: $$line; wall $$(( $$(date +%s) - start )) s" | tee -a doc/review/chop_clock.txt; done
 
-review-r7:
+review-r7: extract
 	$(PYTHON) -m aegpyro.review flicker
 
-review-crossings:
+review-crossings: rtl extract
 	$(PYTHON) -m aegpyro.review crossings
+
+# One combination of the recover bench over a mismatch set at ss_cold, for example
+# make review-recover CASE="shunt=100g,sign=1,after=1". The table is written with its misses,
+# and a run that gave no figures stands in it as failed.
+review-recover: SAMPLES ?= 40
+review-recover: rtl
+	@test -n '$(CASE)' || { echo 'usage: make review-recover CASE="shunt=100g,sign=1,after=1" [SAMPLES=40]' >&2; exit 2; }
+	@mkdir -p doc/review $(BUILD); out=$(BUILD)/review-recover; \
+	$(SIGNOFF) sim $(CONFIG) recover --corner ss_cold --samples $(SAMPLES) -j 2 \
+	  --at $$(echo '$(CASE)' | sed 's/,/ --at /g') --out $$out > $$out.log 2>&1; \
+	{ echo "Written by make review-recover CASE=\"$(CASE)\" SAMPLES=$(SAMPLES) (signoff sim at ss_cold); schematic."; \
+	  echo "Each sample's held copy is another die, so self_hi_mv and self_lo_mv (against the same record before the pulse) are the recovery figures; err is against the held copy."; \
+	  cat $$out.log; echo; $(PYTHON) -m aegpyro.transfer $$out; } > doc/review/recover.txt && cat doc/review/recover.txt
+
+review-swing: SAMPLES ?= 40
+review-swing: rtl
+	@mkdir -p doc/review $(BUILD); out=$(BUILD)/review-swing; \
+	$(SIGNOFF) sim $(CONFIG) swing --corner ss_cold --samples $(SAMPLES) -j 2 --out $$out > $$out.log 2>&1; \
+	{ echo "Written by make review-swing SAMPLES=$(SAMPLES) (signoff sim of the swing bench at ss_cold); schematic."; \
+	  cat $$out.log; echo; $(PYTHON) -m aegpyro.transfer $$out; } > doc/review/swing.txt && cat doc/review/swing.txt
+
+# LAYOUT
+# The feedback core, drawn by its script into build/layout. Magic reads the script from
+# the command line and no console, so a Tcl error leaves no GDS behind.
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fbcore.tcl < /dev/null
+	@test -s $(BUILD)/layout/fbcore.gds || { echo "error: layout/fbcore.tcl wrote no GDS" >&2; exit 1; }
+
+layout-png: layout
+	klayout -zz -r doc/fbcore_layout.py -rd gds=$(BUILD)/layout/fbcore.gds -rd png=doc/fbcore_layout.png
+
+# the core's extraction for the plain ngspice review runs
+extract: layout
+	$(SIGNOFF) extract signoff/fbcore.toml fbcore
 
 $(BUILD):
 	mkdir -p $@

@@ -50,7 +50,14 @@ deck writes it from a plot of its own, whose scale column is not used.
 | chop    | chop_hi.dat, chop_lo.dat                     | time, col (V), idet (A)            | gain_hi, gain_lo               |
 | lin     | lin_hi_small.dat, lin_hi_large.dat,          | time, col (V), idet (A)            | compression_hi_pct,            |
 |         | lin_lo_small.dat, lin_lo_large.dat           |                                    | compression_lo_pct,            |
+|         |                                              |                                    | linearity_hi_pct,              |
+|         |                                              |                                    | linearity_lo_pct,              |
 |         |                                              |                                    | swing_{hi,lo}_{small,large}_mv |
+| recover | recover_hi.dat, recover_lo.dat               | time, col (V)                      | err_hi_mv, err_lo_mv           |
+|         | recover_hi_final.dat, recover_lo_final.dat   | col_final (V)                      |                                |
+|         | recover.txt                                  | t_start_{hi,lo}, t_end_{hi,lo} (s) | self_hi_mv, self_lo_mv         |
+| swing   | swing_{hi,lo}_{down,up}.dat                  | any scale, idet (A), col, out,     | see aegpyro.transfer           |
+|         |                                              | vin, vref (V)                      |                                |
 
 BENCHES
 
@@ -94,6 +101,26 @@ gives about 10 mV and the large drive about 100 mV amplitude at col, and compres
 100 (1 - gain_large / gain_small). The large detector current must be at least 5 times
 the small one, to catch swapped files. The swing figures are the fundamental amplitudes
 of col.
+
+The compression is signed and taken from the fundamental, so an expansion of one half of
+the swing hides a loss of the other. linearity is two-sided, from the settled plateaus of a
+square drive over the same window: the last fifth of each half-period's plateau of col and
+idet is averaged. Zt(small) is the step between the small drive's plateaus over the step of
+its current. Zt of each half of the large drive is taken against the zero-current level, the
+midpoint of the small drive's plateaus, and the figure is the larger of the two
+100 |Zt(half) / Zt(small) - 1|. The window must hold two whole plateaus of each level.
+
+recover. Each record holds one range, held without a range change, through a lamp pulse of
+ten times full scale lasting 100 ms, with the lamp at the same level before and after it.
+recover.txt gives t_start_{hi,lo}, the last time before each pulse, and t_end_{hi,lo}, the
+time at which it has fallen back. col is sampled 20 ms after t_end. err is against col_final
+of the held copy. self is against col at t_start of the same record, which is the figure to
+read under mismatch, where the held copy is another die. The whole pulse must lie inside the
+record.
+
+swing. Two dc sweeps a range, both starting at zero detector current: down drives current
+into IN, up draws it out, and idet grows in magnitude along each file. The figures are
+described in aegpyro.transfer.
 """
 
 import math
@@ -103,7 +130,9 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from aegpyro import MeasurementError, measure, wrdata
+import numpy as np
+
+from aegpyro import MeasurementError, measure, transfer, wrdata
 
 NOMINAL = {"hi": 1e10, "lo": 1e9}
 REF_FREQ = 100.0
@@ -112,6 +141,10 @@ SETTLE_DELAY = 20e-3
 DRIVE_FREQ = 5.0
 WINDOW_PERIODS = 2
 DRIVE_RATIO_MIN = 5.0
+PLATEAU_TAIL = 0.2  # share of a half-period, at the end of each plateau
+PLATEAU_MIN = 0.4   # share of a half-period below which a run of one drive level is an edge
+PLATEAU_FLAT = 0.01  # share of the drive's span, within which a sample is on a plateau
+PULSE_WIDTH = 0.1
 
 
 # INPUTS
@@ -294,22 +327,119 @@ def chop(folder):
             for range_name in ("hi", "lo")}
 
 
+def _mean(t, v, start, end):
+    inner = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inner], [end]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(end, t, v)]))
+    return float(np.trapezoid(values, times) / (end - start))
+
+
+def _plateaus(path, end=None):
+    """Settled (col, idet) of the high and of the low drive level, over the fundamental's window.
+
+    Each level is a run of samples within PLATEAU_FLAT of the drive's extreme. The last
+    PLATEAU_TAIL of a half-period of every such run is averaged, and the WINDOW_PERIODS runs
+    of each level are averaged together.
+    """
+    data = _tran(path, ("col", "idet"))
+    t = data["time"]
+    end = t[-1] if end is None else end
+    half = 0.5 / DRIVE_FREQ
+    start = end - 2 * WINDOW_PERIODS * half
+    if end > t[-1] or start < t[0]:
+        raise MeasurementError(f"{path}: window {start:g} to {end:g} s is outside the record")
+    window = (t >= start) & (t <= end)
+    current = data["idet"][window]
+    span = current.max() - current.min()
+    if not span > 0:
+        raise MeasurementError(f"{path}: the detector current does not move in the window")
+
+    levels = {}
+    flat = PLATEAU_FLAT * span
+    for name, on_level in (("high", current >= current.max() - flat), ("low", current <= current.min() + flat)):
+        times = t[window]
+        edges = np.flatnonzero(np.diff(np.concatenate(([0], on_level.astype(int), [0]))))
+        runs = [(times[first], times[last - 1]) for first, last in zip(edges[::2], edges[1::2])]
+        runs = [(first, last) for first, last in runs if last - first >= PLATEAU_MIN * half]
+        if len(runs) != WINDOW_PERIODS:
+            raise MeasurementError(
+                f"{path}: {len(runs)} plateaus of the {name} drive level in the window, expected {WINDOW_PERIODS}")
+        tail = PLATEAU_TAIL * half
+        levels[name] = tuple(
+            np.mean([_mean(t, data[vector], last - tail, last) for _, last in runs]) for vector in ("col", "idet"))
+    return levels
+
+
+def _linearity_pct(small_path, small, large_path, large):
+    """Largest |Zt(side) / Zt(small) - 1| in percent over the two sides of the large drive."""
+    (small_high, current_high), (small_low, current_low) = small["high"], small["low"]
+    if current_high == current_low:
+        raise MeasurementError(f"{small_path}: the two plateaus carry the same current")
+    small_zt = (small_high - small_low) / (current_high - current_low)
+    if small_zt == 0:
+        raise MeasurementError(f"{small_path}: no output step between the plateaus")
+    zero_col = 0.5 * (small_high + small_low)
+    zero_current = 0.5 * (current_high + current_low)
+    deviations = []
+    for name in ("high", "low"):
+        col, current = large[name]
+        if abs(current - zero_current) < DRIVE_RATIO_MIN * abs(current_high - zero_current):
+            raise MeasurementError(
+                f"{large_path}: {name} plateau current {current:g} A is not {DRIVE_RATIO_MIN:g} times "
+                f"that of {small_path.name}")
+        deviations.append(abs((col - zero_col) / (current - zero_current) / small_zt - 1))
+    return 100 * max(deviations)
+
+
 def lin(folder):
     ends = _ends(folder, "lin", ("t_hi_small_end", "t_hi_large_end", "t_lo_small_end", "t_lo_large_end"))
     figures = {}
     for range_name in ("hi", "lo"):
         small_path = folder / f"lin_{range_name}_small.dat"
         large_path = folder / f"lin_{range_name}_large.dat"
-        small_gain, small_swing, small_current = _drive(small_path, range_name, ends[f"t_{range_name}_small_end"])
-        large_gain, large_swing, large_current = _drive(large_path, range_name, ends[f"t_{range_name}_large_end"])
+        small_end, large_end = ends[f"t_{range_name}_small_end"], ends[f"t_{range_name}_large_end"]
+        small_gain, small_swing, small_current = _drive(small_path, range_name, small_end)
+        large_gain, large_swing, large_current = _drive(large_path, range_name, large_end)
         if large_current < DRIVE_RATIO_MIN * small_current:
             raise MeasurementError(
                 f"{large_path}: detector current {large_current:g} A is not {DRIVE_RATIO_MIN:g} times "
                 f"the {small_current:g} A of {small_path.name}")
         with _reading(small_path, large_path):
             figures[f"compression_{range_name}_pct"] = measure.compression_pct(small_gain, large_gain)
+        figures[f"linearity_{range_name}_pct"] = _linearity_pct(
+            small_path, _plateaus(small_path, small_end), large_path, _plateaus(large_path, large_end))
         figures[f"swing_{range_name}_small_mv"] = small_swing * 1e3
         figures[f"swing_{range_name}_large_mv"] = large_swing * 1e3
+    return figures
+
+
+def recover(folder):
+    times = _keys(folder / "recover.txt", ("t_start_hi", "t_start_lo", "t_end_hi", "t_end_lo"))
+    figures = {}
+    for range_name in ("hi", "lo"):
+        path = folder / f"recover_{range_name}.dat"
+        data = _tran(path, ("col",))
+        start, end = times[f"t_start_{range_name}"], times[f"t_end_{range_name}"]
+        if not (data["time"][0] <= start and end - start >= PULSE_WIDTH * (1 - 1e-9)):
+            raise MeasurementError(
+                f"{path}: a pulse from {start:g} s to {end:g} s does not fit in the record or is shorter than "
+                f"{PULSE_WIDTH:g} s")
+        figures[f"err_{range_name}_mv"] = _settle_mv(path, data, folder / f"recover_{range_name}_final.dat", end)
+        with _reading(path):
+            before = float(np.interp(start, data["time"], data["col"]))
+            figures[f"self_{range_name}_mv"] = 1e3 * measure.settle_error(
+                data["time"], data["col"], end + SETTLE_DELAY, before)
+    return figures
+
+
+def swing(folder):
+    figures = {}
+    for range_name in ("hi", "lo"):
+        sweeps = []
+        for side in ("down", "up"):
+            path = folder / f"swing_{range_name}_{side}.dat"
+            sweeps.append((path, wrdata.read(path, expect={name: float for name in transfer.VECTORS})))
+        figures.update(transfer.figures(*sweeps, range_name, NOMINAL[range_name]))
     return figures
 
 
@@ -323,6 +453,8 @@ BENCHES = {
     "overload": overload,
     "chop": chop,
     "lin": lin,
+    "recover": recover,
+    "swing": swing,
 }
 
 

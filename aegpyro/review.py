@@ -9,6 +9,9 @@ to doc/review/NAME.txt, which is committed.
 process and passive corners. Channel benches that write vectors rather than print figures
 are measured with their aegpyro.post function. A figure with a bound is marked met or
 missed, and a run that fails is written as failed with its reason.
+
+Decks that use the feedback core run its extraction, build/extracted/fbcore.spice, which
+`make extract` writes from the drawn layout. Every other block is its schematic.
 """
 
 import math
@@ -28,6 +31,9 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK / "sky130A/libs.tech/combined"
 CELLS = PDK / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TIMEOUT_S = 1800
+EXTRACTED = ROOT / "build/extracted/fbcore.spice"
+BLOCKS = ".include benches/blocks.sp"
+CORE = ".include ip/fbcore.sp"
 
 # CORNERS
 # name: process, vdd, temperature, resistors and MIM capacitors
@@ -124,6 +130,34 @@ def header(corner, title):
     return "\n".join(lines) + "\n"
 
 
+def _expanded(body):
+    """The lines of a deck body, with benches/blocks.sp written out in place."""
+    lines = []
+    for line in body.splitlines():
+        if line.strip() == BLOCKS:
+            lines += (ROOT / "benches/blocks.sp").read_text().splitlines()[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def uses_core(body):
+    return any(line.strip() == CORE for line in _expanded(body))
+
+
+def with_extracted_core(body, extracted=EXTRACTED):
+    """The deck body with the schematic feedback core replaced by its extraction.
+
+    A body that does not use the core is returned as it is.
+    """
+    lines = _expanded(body)
+    if not any(line.strip() == CORE for line in lines):
+        return body
+    if not Path(extracted).is_file():
+        raise MeasurementError(f"{extracted}: missing; run make extract first")
+    return "\n".join(f".include {extracted}" if line.strip() == CORE else line for line in lines) + "\n"
+
+
 def run(path, corner, post_figures=None):
     """Run the deck at path (from the project root) at a corner, in a folder of its own.
 
@@ -134,7 +168,7 @@ def run(path, corner, post_figures=None):
     deck = ROOT / path
     if not deck.is_file():
         raise MeasurementError(f"{what}: no deck {path}")
-    body = deck.read_text().split("\n", 1)[1]
+    body = with_extracted_core(deck.read_text().split("\n", 1)[1])
     text = header(corner, Path(path).stem)
     if "controls" in body:
         text += f".include {CELLS}\n"
@@ -295,7 +329,7 @@ def main(arguments=None):
     name = arguments[0]
     if name == "crossings":
         lines, failures = run_crossings()
-        write(name, lines, "Written by make review-crossings from the schematic (plain ngspice, kit models of sky130A).")
+        write(name, lines, "Written by make review-crossings (plain ngspice, kit models of sky130A); feedback core extracted from its layout, other blocks schematic.")
         if failures:
             print(f"{len(failures)} failed runs or figures", file=sys.stderr)
         return 1 if failures else 0
@@ -312,7 +346,9 @@ def main(arguments=None):
     except MeasurementError as error:
         print(error, file=sys.stderr)
         return 1
-    write(name, lines, f"Written by python3 -m aegpyro.review {name}, plain ngspice; schematic.")
+    source = "feedback core extracted from its layout, other blocks schematic" \
+        if uses_core((ROOT / "benches/review" / f"{name}.sp").read_text()) else "schematic"
+    write(name, lines, f"Written by python3 -m aegpyro.review {name}, plain ngspice; {source}.")
     return 0
 
 

@@ -15,10 +15,11 @@ TEMPLATE = ROOT / "benches" / "trim_ac.sp"
 TYPICAL = ROOT / "benches" / "typical_codes.sp"
 CONFIG = "signoff/aegpyrochannel.toml"
 # The well diode models of ip/junction.sp come with the header, from the configuration's includes.
-SOURCES = ("ip/fbnet.sp", "ip/fbcore.sp", "ip/channel.sp", "benches/fixture.sp")
+SOURCES = ("ip/channel.sp", "benches/fixture.sp")
 
 NOMINAL = {"hi": 1e10, "lo": 1e9}
 RANGE_FLAGS = {"1": "hi", "0": "lo"}
+FLAGS = {name: int(flag) for flag, name in RANGE_FLAGS.items()}
 CODES = range(32)
 PRETRIM_CODE = 16
 TRIM_CELSIUS = 27
@@ -29,6 +30,7 @@ PTAT_TOLERANCE = 1e-6  # relative
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 POINT = re.compile(r"\s*trim_point\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 VALUE = re.compile(r"\s*(\w+)\s*=(.*)$")
+PROMPT = re.compile(r"ngspice \d+ -> ")
 FAILURE = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such vector|no such command|is not a valid .* line, ignored|Undefined parameter|"
@@ -46,24 +48,90 @@ def compose(header, netlist, template=TEMPLATE, root=ROOT):
     return "\n".join(lines) + "\n\n" + Path(template).read_text() + ".end\n"
 
 
+def point_commands(key, same_circuit=False):
+    """ngspice commands that measure one (range, code, celsius) point and print it.
+
+    reset reloads the deck, and with it the header's .temp, so the temperature is set after
+    it. A run keeps its mismatch draw across reset. The plot is destroyed after the point,
+    so a failed analysis cannot print the vector of the one before.
+    """
+    name, code, celsius = key
+    commands = [] if same_circuit else [f"alterparam hi={FLAGS[name]}", f"alterparam code={code}", "reset"]
+    return commands + [f"option temp={celsius}", "ac lin 1 100 100", "let zt = abs(v(col))",
+                       "let iptat = @b.xref.bref[i]", f"echo trim_point {FLAGS[name]} {code} {celsius}",
+                       "print zt iptat", "destroy all"]
+
+
+class Session:
+    """One ngspice process in pipe mode, fed a point at a time, so the search measures only
+    the codes that it asks for."""
+
+    def __init__(self, folder, deck):
+        self.log = []
+        self.circuit = None
+        self.count = 0
+        try:
+            self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", Path(deck).name], cwd=folder,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except OSError as error:
+            raise MeasurementError(f"ngspice did not start: {error}") from None
+        self.send(["set num_threads=1", "set numdgt=12"])
+
+    def send(self, commands):
+        self.count += 1
+        marker = f"trim_done_{self.count}"
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except OSError as error:
+            raise MeasurementError(f"ngspice stopped taking commands: {error}") from None
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == marker:
+                self.log.append("".join(lines))
+                # pipe mode echoes each command after its prompt
+                text = "".join(line for line in lines if not PROMPT.match(line))
+                check_log(text)
+                return text
+            lines.append(line)
+        self.log.append("".join(lines))
+        raise MeasurementError(f"ngspice ended with {self.process.wait()} before {marker}")
+
+    def measure(self, key):
+        circuit = key[:2]
+        text = self.send(point_commands(key, same_circuit=circuit == self.circuit))
+        self.circuit = circuit
+        return parse_points(text, [key])[key]
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+
+
 def simulate(folder, header, netlist):
+    """(figures, evaluated points) of one trim run, with its log in trim.log."""
     folder = Path(folder)
     for path in (header, netlist, TEMPLATE, *(ROOT / source for source in SOURCES)):
         if not Path(path).is_file():
             raise MeasurementError(f"{path}: missing file")
     deck = folder / "trim.sp"
     deck.write_text(compose(header, netlist))
-    log = folder / "trim.log"
+    session = Session(folder, deck)
     try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              stdin=subprocess.DEVNULL)
-    except OSError as error:
-        raise MeasurementError(f"ngspice did not start: {error}") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasurementError(f"ngspice exited with {done.returncode}, see {log}")
-    check_log(done.stdout + "\n" + done.stderr, log)
-    return parse_points(done.stdout)
+        return figures(session.measure)
+    finally:
+        session.close()
+        (folder / "trim.log").write_text("".join(session.log))
 
 
 # LOG
@@ -87,8 +155,10 @@ def _number(text, what):
     return value
 
 
-def parse_points(text):
-    """{(range, code, celsius): zt} from the printed sweep, with every point exactly once.
+def parse_points(text, wanted=None):
+    """{(range, code, celsius): zt} from printed points, with every wanted point exactly once.
+
+    wanted defaults to every range, code and temperature.
 
     Each point is a line `trim_point RANGE CODE CELSIUS` followed by the lines `zt = ...`
     and `iptat = ...`. The PTAT reference current must match the temperature of its point,
@@ -123,7 +193,8 @@ def parse_points(text):
                 "so the temperature did not take effect")
         table[key] = values["zt"]
 
-    wanted = [(name, code, celsius) for name in NOMINAL for code in CODES for celsius in CELSIUS]
+    if wanted is None:
+        wanted = [(name, code, celsius) for name in NOMINAL for code in CODES for celsius in CELSIUS]
     extra = sorted(set(table) - set(wanted))
     if extra:
         raise MeasurementError(f"unexpected point {extra[0]}")
@@ -140,18 +211,34 @@ def worst_over_temperature(values, nominal):
     return largest_deviation({celsius: 100.0 * (zt / nominal - 1.0) for celsius, zt in values.items()})
 
 
-def figures(table):
+def figures(measure):
+    """The trim figures, measuring points through measure((range, code, celsius)) -> zt.
+
+    Each point is measured once. The search bisects the code at the trim temperature, the code
+    it finds is measured at the other temperatures, and the error before trim is taken at
+    PRETRIM_CODE.
+    """
+    table = {}
+
+    def value(key):
+        if key not in table:
+            table[key] = measure(key)
+        return table[key]
+
     found = {}
     exhausted = False
     for name, nominal in NOMINAL.items():
-        trimmed = search(lambda code: table[name, code, TRIM_CELSIUS], nominal, CODES)
-        _, error = worst_over_temperature({celsius: table[name, trimmed.code, celsius] for celsius in CELSIUS}, nominal)
+        trimmed = search(lambda code: value((name, code, TRIM_CELSIUS)), nominal, CODES)
+        _, error = worst_over_temperature({celsius: value((name, trimmed.code, celsius)) for celsius in CELSIUS},
+                                          nominal)
         found[f"err_{name}_pct"] = abs(error)
-        found[f"pretrim_{name}_pct"] = 100.0 * (table[name, PRETRIM_CODE, TRIM_CELSIUS] / nominal - 1.0)
+        found[f"pretrim_{name}_pct"] = 100.0 * (value((name, PRETRIM_CODE, TRIM_CELSIUS)) / nominal - 1.0)
         found[f"code_{name}"] = trimmed.code
         exhausted |= trimmed.exhausted
     found["span_exhausted"] = int(exhausted)
-    order = ["err_hi_pct", "err_lo_pct", "pretrim_hi_pct", "pretrim_lo_pct", "code_hi", "code_lo", "span_exhausted"]
+    found["points"] = len(table)
+    order = ["err_hi_pct", "err_lo_pct", "pretrim_hi_pct", "pretrim_lo_pct", "code_hi", "code_lo", "span_exhausted",
+             "points"]
     return {name: found[name] for name in order}
 
 
@@ -217,8 +304,7 @@ def main(arguments=None):
         if unset:
             print(f"trimbench: {', '.join(unset)} not set, run it from the sign-off tool", file=sys.stderr)
             return 2
-        table = simulate(*(os.environ[name] for name in names))
-        found = figures(table)
+        found = simulate(*(os.environ[name] for name in names))
     except MeasurementError as error:
         print(f"trimbench: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,12 @@ xchan in vcm iref col col_sel range trim_hi0 trim_hi1 trim_hi2 trim_hi3 trim_hi4
 + trim_lo0 trim_lo1 trim_lo2 trim_lo3 trim_lo4 clk rst_n vdd 0 aegpyrochannel
 ccol col 0 2p
 
+* OPERATING POINT
+* The controller's outputs are all low at the operating point, so no range is selected and
+* the loop is open. IN and OUT are held at VCM for the operating point only, which then
+* converges without ngspice's transient fallback; chanctl's reset closes the loop from t = 0.
+.ic v(in)={vcm} v(xchan.xchan.out)={vcm}
+
 * FINAL VALUE
 xheldl coll held hi=0 code={code_lo} shunt={shunt} signal={signal}
 

@@ -187,18 +187,59 @@ def test_chop_record_too_short(folder, write_data, capsys):
     assert "shorter than 2 periods" in capsys.readouterr().err
 
 
-def test_lin(folder, write_data, capsys):
+def square(t, current, zt, down=1.0, up=1.0, tau=5e-3):
+    """A +-current square at 5 Hz; col settles with tau to 0.9 - zt * idet, the gain of each
+    half scaled by down (current into IN, output falls) or up."""
+    phase = 2 * np.pi * 5 * t
+    idet = current * np.clip(np.sin(phase) / (2 * np.pi * 5 * 5e-4), -1, 1)
+    target = 0.9 - zt * idet * np.where(idet > 0, down, up)
+    col = np.empty(t.size)
+    col[0] = target[0]
+    decay = np.exp(-np.diff(t) / tau)
+    for index in range(1, t.size):
+        col[index] = target[index] + (col[index - 1] - target[index]) * decay[index - 1]
+    return {"col": col, "idet": idet}
+
+
+@pytest.mark.parametrize("hi_sides, lo_sides", [((1.04, 0.96), (0.95, 0.97)), ((0.96, 1.04), (0.97, 0.95))])
+def test_lin(folder, write_data, capsys, hi_sides, lo_sides):
     t = time_grid(0.8, 5)
-    drives = {"hi": (1e10, 1.0, 0.93), "lo": (1e9, 1.05, 0.99)}
-    for name, (nominal, small_gain, large_gain) in drives.items():
-        small = 0.01 / nominal * np.pi / 2
-        write_data(folder / f"lin_{name}_small.dat", "time", t, chopped(t, small, small_gain, nominal))
-        write_data(folder / f"lin_{name}_large.dat", "time", t, chopped(t, 10 * small, large_gain, nominal))
+    for name, nominal, sides in (("hi", 1e10, hi_sides), ("lo", 1e9, lo_sides)):
+        small = 0.01 / nominal
+        write_data(folder / f"lin_{name}_small.dat", "time", t, square(t, small, 0.98 * nominal))
+        write_data(folder / f"lin_{name}_large.dat", "time", t, square(t, 10 * small, 0.98 * nominal, *sides))
     assert post.main(["lin"]) == 0
     figures = figures_of(capsys)
-    assert figures["compression_hi_pct"] == pytest.approx(7.0, abs=1e-3)
-    assert figures["compression_lo_pct"] == pytest.approx(100 * (1 - 0.99 / 1.05), abs=1e-3)
-    assert figures["swing_hi_large_mv"] == pytest.approx(93.0, rel=1e-4)
+    # one half expands as much as the other compresses: the signed figure reads zero
+    assert figures["compression_hi_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["linearity_hi_pct"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["compression_lo_pct"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["linearity_lo_pct"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["swing_hi_large_mv"] == pytest.approx(98.0 * 4 / np.pi, rel=2e-2)
+
+
+def test_lin_linear_channel_reads_zero(folder, write_data, capsys):
+    t = time_grid(0.8, 11)
+    for name, nominal in (("hi", 1e10), ("lo", 1e9)):
+        write_data(folder / f"lin_{name}_small.dat", "time", t, square(t, 0.01 / nominal, nominal))
+        write_data(folder / f"lin_{name}_large.dat", "time", t, square(t, 0.1 / nominal, nominal))
+    assert post.main(["lin"]) == 0
+    figures = figures_of(capsys)
+    assert figures["linearity_hi_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["linearity_lo_pct"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_lin_drive_stops_in_window(folder, write_data, capsys):
+    t = time_grid(0.8, 12)
+    for name, nominal in (("hi", 1e10), ("lo", 1e9)):
+        write_data(folder / f"lin_{name}_small.dat", "time", t, square(t, 0.01 / nominal, nominal))
+        large = square(t, 0.1 / nominal, nominal)
+        held = t > 0.72
+        large["idet"] = np.where(held, 0.1 / nominal, large["idet"])
+        large["col"] = np.where(held, 0.9 - 0.1, large["col"])
+        write_data(folder / f"lin_{name}_large.dat", "time", t, large)
+    assert post.main(["lin"]) == 1
+    assert "3 plateaus of the high drive level in the window, expected 2" in capsys.readouterr().err
 
 
 def test_lin_swapped_drives(folder, write_data, capsys):
@@ -254,6 +295,97 @@ def test_overload_without_change_time(folder, write_data, capsys):
     write_final(write_data, folder / "overload_final.dat", 0.0)
     assert post.main(["overload"]) == 1
     assert "overload.txt" in capsys.readouterr().err
+
+
+# RECOVERY FROM A LAMP PULSE
+
+def recovery(t, start, end, rail, level, tau):
+    """col at level until the output starts to move, 0.5 ms after start, then at rail until end."""
+    after = level + (rail - level) * np.exp(-np.clip(t - end, 0, None) / tau)
+    return np.where(t < start + 5e-4, level, np.where(t < end, rail, after))
+
+
+def write_recovery(write_data, folder, times, records, finals):
+    t = time_grid(0.133, 13)
+    for name in ("hi", "lo"):
+        write_data(folder / f"recover_{name}.dat", "time", t, {"col": records[name](t)})
+        write_final(write_data, folder / f"recover_{name}_final.dat", finals[name])
+    (folder / "recover.txt").write_text("".join(
+        f"t_{edge}_{name} = {times[name][index]}\n" for edge, index in (("start", 0), ("end", 1)) for name in ("hi", "lo")))
+
+
+@pytest.mark.parametrize("hi_times, lo_times", [((0.005, 0.105), (0.012, 0.112)), ((0.012, 0.112), (0.005, 0.105))])
+def test_recover(folder, write_data, capsys, hi_times, lo_times):
+    records = {"hi": lambda t: recovery(t, *hi_times, 0.05, 0.62, 4e-3),
+               "lo": lambda t: recovery(t, *lo_times, 1.7, 0.81, 7e-3)}
+    # the held copies sit 3 mV and 1 mV away, as another die would
+    write_recovery(write_data, folder, {"hi": hi_times, "lo": lo_times}, records, {"hi": 0.623, "lo": 0.809})
+    assert post.main(["recover"]) == 0
+    figures = figures_of(capsys)
+    assert figures["self_hi_mv"] == pytest.approx(570 * math.exp(-5), rel=1e-3)
+    assert figures["self_lo_mv"] == pytest.approx(890 * math.exp(-20 / 7), rel=1e-3)
+    assert figures["err_hi_mv"] == pytest.approx(3 + 570 * math.exp(-5), rel=1e-3)
+    assert figures["err_lo_mv"] == pytest.approx(1 + 890 * math.exp(-20 / 7), rel=1e-3)
+
+
+def test_recover_railed_reads_large(folder, write_data, capsys):
+    times = {"hi": (0.012, 0.112), "lo": (0.012, 0.112)}
+    records = {"hi": lambda t: np.where(t < 0.0125, 0.634, 0.05), "lo": lambda t: recovery(t, *times["lo"], 1.7, 0.81, 1e-3)}
+    write_recovery(write_data, folder, times, records, {"hi": 0.634, "lo": 0.81})
+    assert post.main(["recover"]) == 0
+    figures = figures_of(capsys)
+    assert figures["err_hi_mv"] == pytest.approx(584.0, rel=1e-6)
+    assert figures["self_hi_mv"] == pytest.approx(584.0, rel=1e-6)
+    assert figures["err_lo_mv"] < 1e-3
+
+
+def test_recover_files_swapped(folder, write_data, capsys):
+    times = {"hi": (0.012, 0.112), "lo": (0.012, 0.112)}
+    records = {"hi": lambda t: recovery(t, *times["hi"], 0.05, 0.62, 1e-3),
+               "lo": lambda t: recovery(t, *times["lo"], 1.7, 0.81, 1e-3)}
+    write_recovery(write_data, folder, times, records, {"hi": 0.81, "lo": 0.62})
+    assert post.main(["recover"]) == 0
+    figures = figures_of(capsys)
+    assert figures["err_hi_mv"] == pytest.approx(190.0, rel=1e-6)
+    assert figures["err_lo_mv"] == pytest.approx(190.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("hi_times, message", [
+    ((0.012, 0.12), "outside the record"),
+    ((0.012, 0.08), "does not fit in the record"),
+    ((0.112, 0.012), "does not fit in the record"),
+])
+def test_recover_times_wrong(folder, write_data, capsys, hi_times, message):
+    records = {name: lambda t: np.full(t.size, 0.8) for name in ("hi", "lo")}
+    write_recovery(write_data, folder, {"hi": hi_times, "lo": (0.012, 0.112)}, records, {"hi": 0.8, "lo": 0.8})
+    assert post.main(["recover"]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_recover_garbled_inputs(folder, write_data, capsys):
+    times = {"hi": (0.012, 0.112), "lo": (0.012, 0.112)}
+    records = {name: lambda t: np.full(t.size, 0.8) for name in ("hi", "lo")}
+    write_recovery(write_data, folder, times, records, {"hi": 0.8, "lo": 0.8})
+    text = (folder / "recover.txt").read_text()
+    (folder / "recover.txt").write_text(text.replace("t_end_lo = 0.112\n", ""))
+    assert post.main(["recover"]) == 1
+    assert "no line for t_end_lo" in capsys.readouterr().err
+
+    (folder / "recover.txt").write_text(text)
+    (folder / "recover_lo_final.dat").write_text("col_final\n")
+    assert post.main(["recover"]) == 1
+    assert "header only" in capsys.readouterr().err
+
+    write_final(write_data, folder / "recover_lo_final.dat", 0.8)
+    lines = (folder / "recover_hi.dat").read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    (folder / "recover_hi.dat").write_text("\n".join(lines) + "\n")
+    assert post.main(["recover"]) == 1
+    assert "recover_hi.dat: line 501" in capsys.readouterr().err
+
+    (folder / "recover_hi.dat").unlink()
+    assert post.main(["recover"]) == 1
+    assert "recover_hi.dat: missing file" in capsys.readouterr().err
 
 
 # POWER-UP CYCLES

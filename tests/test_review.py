@@ -181,3 +181,35 @@ def test_measurement_finds_the_post_bench():
     assert review.measurement("loop") is post.loop
     with pytest.raises(MeasurementError, match="no bench"):
         review.measurement("nonexistent")
+
+
+# EXTRACTED CORE
+
+def test_blocks_include_takes_the_extracted_core(tmp_path):
+    extracted = tmp_path / "fbcore.spice"
+    extracted.write_text(".subckt fbcore\n.ends\n")
+    body = "xsup vdd 0 supply\n.include benches/blocks.sp\n.end\n"
+    text = review.with_extracted_core(body, extracted)
+    assert f".include {extracted}" in text
+    assert ".include ip/fbcore.sp" not in text
+    assert ".include ip/ota.sp" in text
+    assert review.uses_core(body)
+
+
+def test_direct_core_include_is_replaced(tmp_path):
+    extracted = tmp_path / "fbcore.spice"
+    extracted.write_text("")
+    body = ".include ip/prcell.sp\n.include ip/fbcore.sp\nxcore in out fbcore\n"
+    lines = review.with_extracted_core(body, extracted).splitlines()
+    assert lines == [".include ip/prcell.sp", f".include {extracted}", "xcore in out fbcore"]
+
+
+def test_deck_without_the_core_is_unchanged(tmp_path):
+    body = ".include ip/trimdac.sp\nxdac iref trimdac\n"
+    assert review.with_extracted_core(body, tmp_path / "absent.spice") == body
+    assert not review.uses_core(body)
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        review.with_extracted_core(".include ip/fbcore.sp\n", tmp_path / "absent.spice")

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from aegpyro import MeasurementError
@@ -6,6 +8,7 @@ from aegpyro.trimbench import (CELSIUS, CODES, check_log, compose, figures, form
                                ptat_amps, typical_text, worst_over_temperature)
 
 FLAGS = {"hi": 1, "lo": 0}
+CASES = Path(__file__).parent / "cases"
 
 
 def falling(name, code, celsius, centre=12.4, drift=0.0):
@@ -109,21 +112,29 @@ def test_worst_over_temperature(order):
 
 def test_figures_of_a_falling_table():
     table = parse_points(sweep_text(value=lambda name, code, celsius: falling(name, code, celsius, drift=-1e-3)))
-    found = figures(table)
+    asked = []
+
+    def measure(key):
+        asked.append(key)
+        return table[key]
+
+    found = figures(measure)
     assert list(found) == ["err_hi_pct", "err_lo_pct", "pretrim_hi_pct", "pretrim_lo_pct",
-                           "code_hi", "code_lo", "span_exhausted"]
+                           "code_hi", "code_lo", "span_exhausted", "points"]
+    assert len(asked) == len(set(asked)) == found["points"] <= 2 * (8 + 1 + 2)
+    assert {key[2] for key in asked if key[1] != 12} == {27}
     assert found["code_hi"] == found["code_lo"] == 12
     at_trim = 0.985 ** -0.4
     assert found["err_hi_pct"] == pytest.approx(100 * (1 - at_trim * 0.957), rel=1e-9)
     assert found["pretrim_lo_pct"] == pytest.approx(100 * (0.985 ** 3.6 - 1), rel=1e-9)
     assert found["span_exhausted"] == 0
-    assert format_figures(found).splitlines()[4:] == ["code_hi = 12", "code_lo = 12", "span_exhausted = 0"]
+    assert format_figures(found).splitlines()[4:7] == ["code_hi = 12", "code_lo = 12", "span_exhausted = 0"]
 
 
 def test_figures_flag_an_exhausted_span():
     table = parse_points(sweep_text(value=lambda name, code, celsius: falling(name, code, celsius,
                                                                               centre=40 if name == "lo" else 12.4)))
-    found = figures(table)
+    found = figures(lambda key: table[key])
     assert (found["code_hi"], found["code_lo"], found["span_exhausted"]) == (12, 31, 1)
 
 
@@ -136,7 +147,7 @@ def test_deck_includes_the_supplied_files_first(tmp_path):
     lines = text.splitlines()
     assert lines[0].startswith("* trim at ")
     assert lines[1:4] == ['.include "/run/header.spice"', '.include "/run/cells.spice"',
-                          '.include "/project/ip/fbnet.sp"']
+                          '.include "/project/ip/channel.sp"']
     assert lines[-3:] == ["* body", "r1 a 0 1", ".end"]
 
 
@@ -164,3 +175,37 @@ def test_summary_of_the_nominal_run():
         parse_summary(SUMMARY.replace("trim tt:", "trim tt mismatch:"))
     with pytest.raises(MeasurementError, match="whole number for code_hi"):
         parse_summary(SUMMARY.replace("code_hi=14", "code_hi=none"))
+
+
+# SESSION
+
+def test_session_measures_known_points(tmp_path):
+    deck = tmp_path / "trim.sp"
+    deck.write_text((CASES / "trim_session.sp").read_text() + ".end\n")
+    session = trimbench.Session(tmp_path, deck)
+    try:
+        assert session.measure(("hi", 16, 27)) == pytest.approx(1e10, rel=1e-9)
+        assert session.measure(("hi", 16, 70)) == pytest.approx(1e10, rel=1e-9)
+        assert session.measure(("lo", 8, 0)) == pytest.approx(1e9 * 40 / 32, rel=1e-9)
+        assert session.measure(("hi", 31, 27)) == pytest.approx(1e10 * 40 / 55, rel=1e-9)
+    finally:
+        session.close()
+
+
+def test_session_failure_is_caught(tmp_path):
+    deck = tmp_path / "trim.sp"
+    deck.write_text((CASES / "trim_session.sp").read_text().replace("idet 0 col", "idet 0 nothere") + ".end\n")
+    session = trimbench.Session(tmp_path, deck)
+    try:
+        with pytest.raises(MeasurementError):
+            session.measure(("hi", 16, 27))
+    finally:
+        session.close()
+
+
+def test_point_commands_reset_only_for_a_new_circuit():
+    first = trimbench.point_commands(("lo", 5, 27))
+    assert first[:3] == ["alterparam hi=0", "alterparam code=5", "reset"]
+    assert "option temp=27" in first
+    again = trimbench.point_commands(("lo", 5, 70), same_circuit=True)
+    assert "reset" not in again and "option temp=70" in again
