@@ -3,7 +3,8 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here fbcore_procs.tcl]
-set out [file join [file dirname $here] build layout]
+set root [file dirname $here]
+set out [file join $root build layout]
 file delete -force $out
 file mkdir $out
 cd $out
@@ -12,11 +13,13 @@ snap internal
 # DEVICE CELLS
 fb::device fol  nfet_01v8 {w 2 l 2 guard 1 topc 1 botc 0}            ;# follower, gate up
 fb::device sink nfet_01v8 {w 2 l 2 guard 1 topc 0 botc 1}            ;# sink, gate down
-fb::device prh  pfet_01v8 {w 1 l 1 nf 2 guard 1 topc 0 botc 1}       ;# hi element, both halves
+fb::device prh  pfet_01v8 {w 1 l 1 nf 2 guard 1 topc 1 botc 0}       ;# hi element, both halves, gate up
 fb::device prl  pfet_01v8 {w 1 l 1 nf 20 guard 1 topc 0 botc 1}      ;# lo element, 10 units a half
-fb::device sw   nfet_01v8 {w 0.42 l 1 guard 1 topc 0 botc 1}         ;# range switch
-fb::device chi  cap_mim_m3_1 {w 9.6 l 9.6}
-fb::device clo  cap_mim_m3_1 {w 26.5 l 26.5}
+fb::device swh  nfet_01v8 {w 0.42 l 1 guard 1 topc 1 botc 0}         ;# range switches
+fb::device swl  nfet_01v8 {w 0.42 l 1 guard 1 topc 0 botc 1}
+foreach range {hi lo} {
+    fb::device c$range cap_mim_m3_1 [dict merge [fb::units [file join $root ip fbcore.sp] x$range] {nx 1 ny 2 tconnect 1 bconnect 1}]
+}
 fb::device dac  nfet_01v8 {w 0.42 l 16 guard 0}                     ;# trim DAC unit
 fb::device ref  nfet_01v8 {w 1 l 4 guard 0}                          ;# reference mirror unit
 fb::device rep  pfet_01v8 {w 1 l 1 guard 0}                          ;# replica unit
@@ -101,71 +104,6 @@ foreach k {0 1} {
     dict for {net x} $pairs($k) { fb::riser $net $x [expr {$ydac - 0.5}] dac }
 }
 
-# REPLICA UNITS
-# 49 units of 1/1 and three spares tied to rg, 4 x 13 in one n-well at vcm, with dummy
-# rows and columns on vcm
-set repslots [fb::centroid 4 13 3.0 1.64 {real 24} {real spare} {spare spare}]
-set s 0.645
-set dy 1.64
-set x [expr {$xdac + 3.5 + 0.79}]
-set rd0 $x
-set vcm0 [expr {$x + $s + 1.15}]
-set rg0 [expr {$vcm0 + 0.8}]
-set rc0 [expr {$rg0 + 1.15 + $s}]
-set ridac0 [expr {$rc0 + $s + 1.15}]
-set rgd0 [expr {$ridac0 + 0.8}]
-set rc1 [expr {$rgd0 + 1.15 + $s}]
-set rg1 [expr {$rc1 + $s + 1.15}]
-set vcm1 [expr {$rg1 + 0.8}]
-set rg2 [expr {$vcm1 + 0.8}]
-set rc2 [expr {$rg2 + 1.15 + $s}]
-set ridac1 [expr {$rc2 + $s + 1.15}]
-set rgd1 [expr {$ridac1 + 0.8}]
-set rc3 [expr {$rgd1 + 1.15 + $s}]
-set rg3 [expr {$rc3 + $s + 1.15}]
-set vcm2 [expr {$rg3 + 0.8}]
-set rd1 [expr {$vcm2 + 1.15 + $s}]
-set yrep 4.5
-set columns [list \
-    [list $rc0 west 0 [list idac $ridac0 rg $rgd0] [list vcm $vcm0 rg $rg0]] \
-    [list $rc1 east $dy [list idac $ridac0 rg $rgd0] [list vcm $vcm1 rg $rg1]] \
-    [list $rc2 west 0 [list idac $ridac1 rg $rgd1] [list vcm $vcm1 rg $rg2]] \
-    [list $rc3 east $dy [list idac $ridac1 rg $rgd1] [list vcm $vcm2 rg $rg3]]]
-set c 0
-foreach column $columns {
-    lassign $column xc side offset dtracks stracks
-    set nets {}
-    for {set r 0} {$r < 13} {incr r} {
-        lappend nets [dict get {real {idac vcm} spare {rg rg}} [dict get $repslots [list $c $r]]]
-    }
-    fb::stack rep $xc [expr {$yrep + $offset / 2.0}] $nets $side $dtracks $stracks rg {4 8} vcm
-    incr c
-}
-set dummies [lrepeat 13 dummy]
-lassign [fb::stack rep $rd0 $yrep $dummies east {} [list vcm $vcm0] {} {} vcm] ybot
-lassign [fb::stack rep $rd1 [expr {$yrep + $dy / 2.0}] $dummies west {} [list vcm $vcm2] {} {} vcm] - ytop
-set xrep [expr {$rd1 + 0.79}]
-set ylow [expr {$ybot - 0.6}]
-set yhigh [expr {$ytop + 0.6}]
-fb::rect nwell [expr {$rd0 - 2.0}] [expr {$ylow - 0.6}] [expr {$xrep + 1.2}] [expr {$yhigh + 0.6}]
-fb::tapstrip nsd [expr {$rd0 - 1.6}] [expr {$xrep + 0.8}] $ylow
-fb::tapstrip nsd [expr {$rd0 - 1.6}] [expr {$xrep + 0.8}] $yhigh
-foreach x [list [expr {$rd0 - 1.35}] $vcm0 $vcm1 $vcm2 [expr {$xrep + 0.55}]] {
-    fb::vtap nsd $x $ylow $yhigh
-}
-foreach x [list $vcm0 $vcm1 $vcm2] dir {1 1 -1} {
-    fb::tapto vcm $x $ylow $dir
-    fb::tapto vcm $x $yhigh $dir
-}
-set yout [expr {$yhigh + 0.6}]
-set top [fb::channel replica $yout {idac vcm rg vf}]
-foreach x [list $ridac0 $ridac1] { fb::riser idac $x [expr {$yrep - 0.5}] replica }
-foreach x [list $vcm0 $vcm1 $vcm2] { fb::riser vcm $x $ylow replica }
-foreach x [list $rg0 $rgd0 $rg1 $rg2 $rgd1 $rg3] { fb::riser rg $x [expr {$yrep - 0.5}] replica }
-
-# SERVO MILLER CAPACITOR
-lassign [fb::caparray ccc [expr {$xrep - 15.86 - 1.4}] $top 1 1 {{{idac vf}}} replica] xcap ycap
-set xright [expr {max($xrep, $xcap) + 1.0}]
 
 # STEERING AND SERVO ROWS
 # nmos row: drains and sources down to the DAC channel, gates up to the middle channel;
@@ -280,15 +218,18 @@ foreach k {0 1} {
 }
 set ylower [expr {max($ylower, $yhigh + 0.6)}]
 
-set y0 $ylower
-set x0 24.0
-
-# SINKS
-# One slot pattern for sinks and followers: the replica's eight units (r) and the eight
+# SINKS AND FOLLOWERS
+# One slot pattern for sinks and followers: the replica's eight units (r) and the twelve
 # elements (e) share one centroid, with a dummy (d) at each end.
-set pattern {d r r e e r r e e e e r r e e r r d}
+set pattern {d r r e e e r r e e e e e e r r e e e r r d}
 set pitch 6.0
-set elements {gh1 gl1 gh2 gl2 gh3 gl3 gh4 gl4}
+set elements {gh1 gl1 gh2 gl2 gh3 gl3 gh4 gl4 gh5 gl5 gh6 gl6}
+set x0 9.0
+set y0 $ylower
+
+# The replica's nets rise in a lane right of the mirror and the followers, and the replica
+# and the hi capacitors sit right of that lane.
+set xlane [expr {max($xref + 0.8, $x0 + ([llength $pattern] - 1) * $pitch + 3.53 + 0.8)}]
 
 set top [fb::channel sinkgate $y0 {vf vfs}]
 set ysink [expr {$top + 0.6 + 1.9}]
@@ -298,8 +239,90 @@ set top [fb::channel wells $top [concat vss $elements rg vdd]]
 set ydnw [expr {$top + 0.6}]
 set yfol [expr {$ydnw + 1.03 + 0.6 + 1.9}]
 set ydnwtop [expr {$yfol + 1.9 + 0.6 + 1.03}]
-set top [fb::channel folgate [expr {$ydnwtop + 1.0}] {vcm mh1 mh2 mh3 mh4 ml1 ml2 ml3 ml4 gh1 gh2 gh3 gh4 gl1 gl2 gl3 gl4 sel_hi sel_lo}]
 
+# REPLICA UNITS
+# 33 units of 1/1 and three spares tied to rg, 4 x 9 in one n-well at vcm, with dummy rows
+# and columns on vcm
+set repslots [fb::centroid 4 9 3.0 1.64 {real 16} {real spare} {spare spare}]
+set s 0.645
+set dy 1.64
+set x [expr {$xlane + 5.0}]
+set rd0 $x
+set vcm0 [expr {$x + $s + 1.15}]
+set rg0 [expr {$vcm0 + 0.8}]
+set rc0 [expr {$rg0 + 1.15 + $s}]
+set ridac0 [expr {$rc0 + $s + 1.15}]
+set rgd0 [expr {$ridac0 + 0.8}]
+set rc1 [expr {$rgd0 + 1.15 + $s}]
+set rg1 [expr {$rc1 + $s + 1.15}]
+set vcm1 [expr {$rg1 + 0.8}]
+set rg2 [expr {$vcm1 + 0.8}]
+set rc2 [expr {$rg2 + 1.15 + $s}]
+set ridac1 [expr {$rc2 + $s + 1.15}]
+set rgd1 [expr {$ridac1 + 0.8}]
+set rc3 [expr {$rgd1 + 1.15 + $s}]
+set rg3 [expr {$rc3 + $s + 1.15}]
+set vcm2 [expr {$rg3 + 0.8}]
+set rd1 [expr {$vcm2 + 1.15 + $s}]
+set yrep 4.5
+set columns [list \
+    [list $rc0 west 0 [list idac $ridac0 rg $rgd0] [list vcm $vcm0 rg $rg0]] \
+    [list $rc1 east $dy [list idac $ridac0 rg $rgd0] [list vcm $vcm1 rg $rg1]] \
+    [list $rc2 west 0 [list idac $ridac1 rg $rgd1] [list vcm $vcm1 rg $rg2]] \
+    [list $rc3 east $dy [list idac $ridac1 rg $rgd1] [list vcm $vcm2 rg $rg3]]]
+set c 0
+foreach column $columns {
+    lassign $column xc side offset dtracks stracks
+    set nets {}
+    for {set r 0} {$r < 9} {incr r} {
+        lappend nets [dict get {real {idac vcm} spare {rg rg}} [dict get $repslots [list $c $r]]]
+    }
+    fb::stack rep $xc [expr {$yrep + $offset / 2.0}] $nets $side $dtracks $stracks rg {2 6} vcm
+    incr c
+}
+set dummies [lrepeat 9 dummy]
+lassign [fb::stack rep $rd0 $yrep $dummies east {} [list vcm $vcm0] {} {} vcm] ybot
+lassign [fb::stack rep $rd1 [expr {$yrep + $dy / 2.0}] $dummies west {} [list vcm $vcm2] {} {} vcm] - ytop
+set xrep [expr {$rd1 + 0.79}]
+set ylow [expr {$ybot - 0.6}]
+set yhigh [expr {$ytop + 0.6}]
+fb::rect nwell [expr {$rd0 - 2.0}] [expr {$ylow - 0.6}] [expr {$xrep + 1.2}] [expr {$yhigh + 0.6}]
+fb::tapstrip nsd [expr {$rd0 - 1.6}] [expr {$xrep + 0.8}] $ylow
+fb::tapstrip nsd [expr {$rd0 - 1.6}] [expr {$xrep + 0.8}] $yhigh
+foreach x [list [expr {$rd0 - 1.35}] $vcm0 $vcm1 $vcm2 [expr {$xrep + 0.55}]] {
+    fb::vtap nsd $x $ylow $yhigh
+}
+foreach x [list $vcm0 $vcm1 $vcm2] dir {1 1 -1} {
+    fb::tapto vcm $x $ylow $dir
+    fb::tapto vcm $x $yhigh $dir
+}
+set yout [expr {$yhigh + 0.6}]
+set reptop [fb::channel replica $yout {idac vcm rg vf}]
+foreach x [list $ridac0 $ridac1] { fb::riser idac $x [expr {$yrep - 0.5}] replica }
+foreach x [list $vcm0 $vcm1 $vcm2] { fb::riser vcm $x $ylow replica }
+foreach x [list $rg0 $rgd0 $rg1 $rg2 $rgd1 $rg3] { fb::riser rg $x [expr {$yrep - 0.5}] replica }
+
+# SERVO MILLER CAPACITOR
+# beside the replica units, wired up into their channel
+fb::caparray ccc [expr {$xrep + 1.7}] $yout 1 1 {{{idac vf}}} replica up
+
+# FEEDBACK CHANNEL
+# Every pair of an element's gate and well nets has a vss shield track on each side, and in
+# and out sit at the top, each between shields, clear of every chain net. The well net keeps
+# one empty track from its shield, because its load to vss hangs on the middle of an element
+# and lowers the feedback capacitance. The hi bank hangs below the channel right of the lane
+# and the lo bank stands on it.
+set feedback {vcm vss#0}
+foreach range {h l} base {0 6} {
+    for {set i 1} {$i <= 6} {incr i} {
+        lappend feedback g$range$i m$range$i space$range$i vss#[expr {$base + $i}]
+    }
+}
+lappend feedback sel_hi sel_lo vss#13 in vss#14 out vss#15
+set ygate [expr {max($ydnwtop + 1.0, $reptop + 1.0 + [fb::bankdepth prh chi])}]
+set top [fb::channel folgate $ygate $feedback]
+
+# SINK AND FOLLOWER SLOTS
 set e 0
 set slot 0
 foreach kind $pattern {
@@ -330,7 +353,7 @@ foreach kind $pattern {
             fb::stub wells $g [fb::sd_x $f 0] [fb::diff_y $f bottom]
             fb::stub wells vdd [fb::sd_x $f 1] [fb::diff_y $f bottom]
             fb::stub folgate $m $x [fb::gate_y $f]
-            if {$kind eq "e"} { fb::riser $g [expr {$x + 2.9}] wells folgate }
+            if {$kind eq "e"} { fb::riser $g [expr {$x + 0.9}] wells folgate }
         }
     }
     incr slot
@@ -351,98 +374,36 @@ foreach x [list [expr {$x0 + 0.5 * $pitch}] [expr {$x0 + ($slot - 1.5) * $pitch}
     fb::stub wells vdd $x $ydnw
 }
 
-# ELEMENTS
-# hi1..hi4, the two range switches around in, then lo4..lo1
-set yrow [expr {$top + 0.8 + 1.42}]
-set joints(h) {out n1h n2h n3h endh}
-set joints(l) {out n1l n2l n3l endl}
-set order {h1 h2 h3 h4 swh swl l4 l3 l2 l1}
-set ci [expr {$yrow + 1.42 + 0.8}]
-set top [fb::channel elements $ci {in vss out n1h n2h n3h endh n1l n2l n3l endl mh1 mh2 mh3 mh4 ml1 ml2 ml3 ml4}]
-set x 2.0
-set mrisers {}
-foreach cell $order {
-    set name [expr {[string match sw* $cell] ? "sw" : "pr[string index $cell 0]"}]
-    set bb [fb::info $name bbox]
-    set x [expr {$x - [lindex $bb 0]}]
-    set inst [fb::place $name $x $yrow]
-    set right [expr {$x + [lindex $bb 2]}]
-    if {$name eq "sw"} {
-        set range [string index $cell 2]
-        fb::stub elements [lindex $joints($range) 4] [fb::sd_x $inst 0] [fb::diff_y $inst top]
-        fb::stub elements in [fb::sd_x $inst 1] [fb::diff_y $inst top]
-        fb::stub folgate sel_[expr {$range eq "h" ? "hi" : "lo"}] $x [fb::gate_y $inst]
-        set xr [fb::ring $inst left]
-        set yc [expr {([fb::diff_y $inst top] + [fb::diff_y $inst bottom]) / 2.0}]
-        fb::via mcon $xr $yc
-        fb::stub elements vss $xr $yc
-    } else {
-        set range [string index $cell 0]
-        set i [string index $cell 1]
-        set nf [fb::info $name nf]
-        set m m$range$i
-        set g g$range$i
-        set a [lindex $joints($range) [expr {$i - 1}]]
-        set b [lindex $joints($range) $i]
-        for {set k 0} {$k <= $nf} {incr k} {
-            if {$k % 2} {
-                fb::tie $inst $k top
-            } else {
-                fb::stub elements [expr {$k % 4 ? $b : $a}] [fb::sd_x $inst $k] [fb::diff_y $inst top]
-            }
-        }
-        fb::stub elements $m [fb::sd_x $inst 1] [fb::diff_y $inst top]
-        set gy [fb::gate_y $inst]
-        fb::hwire m1 0.23 [expr {[fb::gate_x $inst 0] - 0.3}] [expr {[fb::gate_x $inst [expr {$nf - 1}]] + 0.3}] $gy
-        fb::stub folgate $g [fb::gate_x $inst 0] $gy
-        lappend mrisers [list $m [expr {$right - [lindex $bb 2] + [lindex $bb 0]}] $right]
-    }
-    set x [expr {$right + 1.6}]
+# Neighbouring slots belong to different elements, often of the two networks. A vss line over
+# every inner strip, on metal1 past the followers and on metal3 up to the first shield track of
+# the feedback channel, keeps their gate nets and risers from seeing each other.
+for {set i 1} {$i < $slot - 2} {incr i} {
+    set x [expr {$x0 + ($i + 0.5) * $pitch}]
+    fb::stubto vss $x $ydnwtop [fb::track wells vss]
+    fb::riser vss $x [fb::track wells vss] [fb::track folgate vss#0]
+    fb::via via2 $x [fb::track wells vss]
+    fb::via via2 $x [fb::track folgate vss#0]
 }
 
-# FEEDBACK CAPACITORS
-# Each element's two capacitors sit diagonally opposite, so all four share the array's centre.
-set slots(h) {}
-set slots(l) {}
-foreach range {h l} {
-    set lower {}
-    set upper {}
-    for {set i 1} {$i <= 4} {incr i} {
-        lappend lower [list m$range$i [lindex $joints($range) [expr {$i - 1}]]]
-        lappend upper [list m$range[expr {5 - $i}] [lindex $joints($range) [expr {5 - $i}]]]
-    }
-    set slots($range) [list $lower $upper]
-}
-lassign [fb::caparray chi 2.0 $top 4 2 $slots(h) elements 1] xhi ytop
-set top [fb::channel landing [expr {$ytop + 0.5}] {vss out n1l n2l n3l endl ml1 ml2 ml3 ml4}]
-set i 0
-foreach net {vss out n1l n2l n3l endl ml1 ml2 ml3 ml4} {
-    fb::riser $net [expr {$xhi + 2.0 + $i}] landing elements
-    incr i
-}
-fb::caparray clo 2.0 $top 4 2 $slots(l) landing 1
-
-# Each element's well net rises beside its element, clear of the capacitor wires.
-foreach riser $mrisers {
-    lassign $riser m left right
-    set c [expr {($left + $right) / 2.0}]
-    set places [list [expr {$right + 0.8}] [expr {$left - 0.8}]]
-    foreach d {0 -0.8 0.8 -1.6 1.6} { lappend places [expr {$c + $d}] }
-    fb::riserat $m $places folgate elements
-}
+# FEEDBACK BANKS
+# hi right of the replica's lane, lo from the left edge, where vss climbs
+set yhibottom [fb::bank h [expr {$xlane + 3.3}] folgate $ygate -1 prh swh chi vss#0]
+if {$yhibottom < $reptop + 0.3} { error "hi bank reaches down to $yhibottom, into the replica at $reptop" }
+fb::bank l 2.5 folgate $top 1 prl swl clo vss#15
 
 # RISERS
 # Lanes at the left edge join the lower channels, and the supplies reach the core above.
 set lanes {
-    {vss dac elements} {code0 middle pgate} {code1 middle pgate} {code2 middle pgate} {code3 middle pgate}
-    {code4 middle pgate} {boost middle pgate} {n0 dac middle} {n1 dac middle} {n2 dac middle}
-    {n3 dac middle} {n4 dac middle} {nb dac pgate} {vf dac sinkgate} {idac dac middle}
-    {line dac middle} {vbp dac pgate} {p3 dac pgate} {vdd dac wells}
+    {vss dac wells} {vf dac sinkgate} {vdd dac wells} {code0 middle pgate} {code1 middle pgate}
+    {code2 middle pgate} {code3 middle pgate} {code4 middle pgate} {boost middle pgate} {n0 dac middle}
+    {n1 dac middle} {n2 dac middle} {n3 dac middle} {n4 dac middle} {nb dac pgate}
+    {idac dac middle} {line dac middle} {vbp dac pgate} {p3 dac pgate}
 }
-set xlanes {8.0 2.5 3.3 4.1 4.9 5.7 6.5 8.9 9.7 10.5 11.3 12.1 12.9 13.7 14.5 15.3 16.1 16.9 17.7 18.5}
+set xlanes {2.5 3.3 4.1 5.7 6.5 7.3 8.1 8.9 9.7 10.5 11.3 12.1 12.9 13.7 14.5 15.3 16.1 16.9 17.7}
 foreach lane $lanes x $xlanes {
     lassign $lane net from to
-    set path [lrange {dac middle pgate sinkgate wells elements} [lsearch {dac middle pgate sinkgate wells elements} $from] [lsearch {dac middle pgate sinkgate wells elements} $to]]
+    set order {dac middle pgate sinkgate wells}
+    set path [lrange $order [lsearch $order $from] [lsearch $order $to]]
     set prev {}
     foreach ch $path {
         if {[dict exists [dict get $fb::channels $ch tracks] $net]} {
@@ -451,21 +412,34 @@ foreach lane $lanes x $xlanes {
         }
     }
 }
-fb::riser idac [expr {$rd0 - 1.0}] replica dac
-foreach {net ch} {vcm folgate rg wells vf sinkgate} {
-    fb::riser $net $xright replica $ch
-    set xright [expr {$xright + 0.8}]
+foreach {net ch} {idac dac vcm folgate rg wells vf sinkgate} {
+    fb::riser $net $xlane replica $ch
+    set xlane [expr {$xlane + 0.8}]
+}
+
+# vss climbs on at the left edge through every shield track of the feedback channel, and the
+# shields run its whole length.
+set shields [lsearch -all -inline -glob [dict keys [dict get $fb::channels folgate tracks]] vss#*]
+set yshield [tcl::mathfunc::max {*}[lmap key $shields {fb::track folgate $key}]]
+fb::riser vss 2.5 wells $yshield
+set xend [tcl::mathfunc::max {*}[lmap span [dict values [dict get $fb::channels folgate spans]] {lindex $span 1}]]
+foreach key $shields {
+    fb::via via2 2.5 [fb::track folgate $key]
+    fb::reach folgate $key 2.5
+    fb::reach folgate $key $xend
 }
 
 # PORTS
 fb::tracks
-foreach {net ch} {
-    in elements out elements vdd wells vss wells vf sinkgate vfs sinkgate rg wells vcm folgate
+set ports {
+    in folgate out folgate vdd wells vss wells vf sinkgate vfs sinkgate rg wells vcm folgate
     sel_hi folgate sel_lo folgate iref dac code0 pgate code1 pgate code2 pgate code3 pgate
     code4 pgate boost pgate
-    mh1 folgate mh2 folgate mh3 folgate mh4 folgate ml1 folgate ml2 folgate ml3 folgate ml4 folgate
-    gh1 folgate gh2 folgate gh3 folgate gh4 folgate gl1 folgate gl2 folgate gl3 folgate gl4 folgate
-} {
+}
+foreach prefix {mh gh ml gl} {
+    for {set i 1} {$i <= 6} {incr i} { lappend ports $prefix$i folgate }
+}
+foreach {net ch} $ports {
     set span [dict get $fb::channels $ch spans $net]
     fb::label $net metal2 [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}] [fb::track $ch $net]
 }

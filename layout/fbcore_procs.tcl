@@ -49,13 +49,14 @@ proc fb::label {net layer x y} {
 
 # OVERLAP GUARD
 # Stubs and risers of different nets on one layer must never come closer than the
-# layer's spacing; the script stops at the first clash instead of leaving a short.
-proc fb::claim {layer net x1 y1 x2 y2} {
+# layer's spacing; the script stops at the first clash instead of leaving a short. A strict
+# claim keeps clear of its own net too, for wires that meet their net only through a via.
+proc fb::claim {layer net x1 y1 x2 y2 {strict 0}} {
     variable segments
     set gap [dict get {m1 0.14 m2 0.14 m3 0.3 m4 0.3 li 0.17} $layer]
     foreach s $segments {
         lassign $s l n a1 b1 a2 b2
-        if {$l ne $layer || $n eq $net} continue
+        if {$l ne $layer || ($n eq $net && !$strict)} continue
         if {$x1 < $a2 + $gap && $a1 < $x2 + $gap && $y1 < $b2 + $gap && $b1 < $y2 + $gap} {
             error "$layer of $net at ($x1 $y1 $x2 $y2) clashes with $n at ($a1 $b1 $a2 $b2)"
         }
@@ -84,6 +85,17 @@ proc fb::device {name kind params} {
     }
     dict set cells $name [dict create cell $cell kind $kind params $p bbox $bb diff $diff]
     return $cell
+}
+
+# MIM unit size {w l} of one fbnet instance in the core's netlist, so the drawing follows it.
+proc fb::units {path instance} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {![regexp -line "^$instance\\s.*\\smw=(\\S+)\\s+ml=(\\S+)" $text - w l]} {
+        error "$path: no mw and ml on $instance"
+    }
+    return [list w $w l $l]
 }
 
 proc fb::info {name key} {
@@ -182,19 +194,22 @@ proc fb::reach {ch net x} {
 
 # Metal1 from a terminal at (x, y) to the net's track, with a via1 on the track.
 proc fb::stub {ch net x y} {
-    set t [fb::track $ch $net]
+    fb::stubto $net $x $y [fb::track $ch $net]
+    fb::reach $ch $net $x
+}
+
+proc fb::stubto {net x y t} {
     fb::claim m1 $net [expr {$x - 0.13}] [expr {min($y, $t)}] [expr {$x + 0.13}] [expr {max($y, $t)}]
     fb::claim m1 $net [expr {$x - 0.16}] [expr {$t - 0.16}] [expr {$x + 0.16}] [expr {$t + 0.16}]
     fb::vwire m1 0.26 $x $y $t
     fb::via via1 $x $t
-    fb::reach $ch $net $x
 }
 
 # Metal3 from the net's track in one channel to its track in another, or to a height y.
-proc fb::riser {net x from to} {
+proc fb::riser {net x from to {strict 0}} {
     set y1 [expr {[string is double $from] ? $from : [fb::track $from $net]}]
     set y2 [expr {[string is double $to] ? $to : [fb::track $to $net]}]
-    fb::claim m3 $net [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+    fb::claim m3 $net [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}] $strict
     fb::vwire m3 0.4 $x $y1 $y2
     foreach ch [list $from $to] {
         if {![string is double $ch]} {
@@ -214,10 +229,10 @@ proc fb::drop {net x ch} {
     fb::reach $ch $net $x
 }
 
-# A riser at the first of the given places that clashes with nothing.
+# A riser at the first of the given places that keeps clear of every other metal3 wire.
 proc fb::riserat {net xs from to} {
     foreach x $xs {
-        if {![catch {fb::riser $net $x $from $to}]} { return $x }
+        if {![catch {fb::riser $net $x $from $to 1}]} { return $x }
     }
     error "no place for the riser of $net among $xs"
 }
@@ -235,32 +250,35 @@ proc fb::tracks {} {
 }
 
 # CAPACITOR ARRAYS
-# cols x rows of one MIM cell, slot (row, col) holding {top bottom} nets. Top plates leave
-# to the left on metal4, bottom plates to the right on metal3, and both run down the gaps
-# between columns to the channel below, whose top edge is at y. With dummies, a ring of
-# narrow MIMs with their plates joined closes the array, tied to the channel's vss by a
-# metal2 ring under them.
-proc fb::caparray {name x y cols rows slots ch {dummies 0}} {
+# cols x rows of one MIM cell, slot (row, col) holding {top bottom} nets, row 0 at the bottom.
+# Top plates leave to the left on metal4 and bottom plates to the right on metal3, and both run
+# along the gaps between columns to the channel ch, whose near edge is at y: below the array
+# when dir is down, above it when up. The row nearest the channel takes the wires nearest its
+# column, so no wire crosses another row's. The channel must hold the top-plate nets further
+# from the array than the bottom-plate nets, so that no drop pad lands on a riser.
+proc fb::caparray {name x y cols rows slots ch {dir down}} {
     set bb [fb::info $name bbox]
     set w [fb::info $name w]
-    set l [fb::info $name l]
     set pw [expr {[lindex $bb 2] - [lindex $bb 0]}]
     set ph [expr {[lindex $bb 3] - [lindex $bb 1]}]
-    set gap 4.8
-    set x0 [expr {$x + ($dummies ? 7.4 : 2.6)}]
-    set y0 [expr {$y + ($dummies ? 5.4 : 1.5)}]
+    set span [expr {1.1 * $rows}]
+    set gap [fb::capgap $rows]
+    set x0 [expr {$x + max(2.6, $span + 1.5)}]
+    set height [expr {$rows * ($ph + 1.5) - 1.5}]
+    set y0 [expr {$dir eq "down" ? $y + 1.5 : $y - 1.5 - $height}]
     for {set c 0} {$c < $cols} {incr c} {
         set pl [expr {$x0 + $c * ($pw + $gap)}]
         set pr [expr {$pl + $pw}]
         set cx [expr {$pl + $pw / 2.0}]
         for {set r 0} {$r < $rows} {incr r} {
             lassign [lindex $slots $r $c] top bottom
+            set k [expr {$dir eq "down" ? $r : $rows - 1 - $r}]
             set cy [expr {$y0 + $r * ($ph + 1.5) + $ph / 2.0}]
             fb::place $name $cx $cy
             fb::claim m3 $bottom $pl [expr {$cy - $ph / 2.0}] $pr [expr {$cy + $ph / 2.0}]
 
             # top plate
-            set xt [expr {$pl - 1.1 - 1.1 * $r}]
+            set xt [expr {$pl - 1.1 - 1.1 * $k}]
             set edge [expr {$cx - $w / 2.0 - 0.535 + 0.3}]
             fb::hwire m4 0.6 $xt $edge $cy
             fb::vwire m4 0.6 $xt [fb::track $ch $top] $cy
@@ -268,48 +286,178 @@ proc fb::caparray {name x y cols rows slots ch {dummies 0}} {
             fb::reach $ch $top $xt
 
             # bottom plate
-            set xb [expr {$pr + 0.2 + 1.1 * $r}]
+            set xb [expr {$pr + 0.2 + 1.1 * $k}]
             fb::hwire m3 0.6 $pr $xb $cy
             fb::riser $bottom $xb $ch $cy
         }
     }
     set xend [expr {$x0 + $cols * ($pw + $gap) - $gap}]
-    set yend [expr {$y0 + $rows * ($ph + 1.5) - 1.5}]
-    if {!$dummies} { return [list [expr {$xend + 2.2}] [expr {$yend + 0.5}]] }
-
-    # DUMMIES
-    fb::device ${name}_row cap_mim_m3_1 [list w [expr {$w - 4}] l 2]
-    fb::device ${name}_side cap_mim_m3_1 [list w 2 l $l]
-    set yb [expr {$y0 - 1.5 - 1.2}]
-    set yt [expr {$yend + 1.5 + 1.2}]
-    set xl [expr {$x0 - 3.0 - 1.93 + 1.0}]
-    set xr [expr {$xend + 2.8 + 1.93 + 1.0}]
-    for {set c 0} {$c < $cols} {incr c} {
-        set cx [expr {$x0 + $c * ($pw + $gap) + $pw / 2.0}]
-        fb::dummycap ${name}_row $cx $yb
-        fb::dummycap ${name}_row $cx $yt
-    }
-    for {set r 0} {$r < $rows} {incr r} {
-        set cy [expr {$y0 + $r * ($ph + 1.5) + $ph / 2.0}]
-        fb::dummycap ${name}_side [expr {$xl - 1.0}] $cy
-        fb::dummycap ${name}_side [expr {$xr - 1.0}] $cy
-    }
-    fb::hwire m2 0.4 $xl $xr $yb
-    fb::hwire m2 0.4 $xl $xr $yt
-    fb::vwire m2 0.4 $xl $yb $yt
-    fb::vwire m2 0.4 $xr $yb $yt
-    fb::via via2 $xl $yb
-    fb::riser vss $xl $yb $ch
-    return [list [expr {$xend + 2.8 + 3.86 + 0.5}] [expr {$yend + 1.5 + 2.4 + 0.5}]]
+    set yend [expr {$y0 + $height}]
+    return [list [expr {$xend + $span + 1.1}] [expr {$dir eq "down" ? $yend + 0.5 : $y0 - 0.5}]]
 }
 
-# A dummy MIM with its top plate joined to the bottom plate's metal4 strip, and a via2
-# beside the capacitor down to the metal2 ring.
-proc fb::dummycap {name cx cy} {
-    set w [fb::info $name w]
-    fb::place $name $cx $cy
-    fb::rect m4 [expr {$cx + $w / 2.0 - 1.0}] [expr {$cy - 0.3}] [expr {$cx + $w / 2.0 + 0.7}] [expr {$cy + 0.3}]
-    fb::via via2 [expr {$cx + $w / 2.0}] $cy
+# Gap between columns: one wire pitch for each row, and 1.4 um from the last riser to the
+# next bottom plate for the kit's MIM spacing to other metal3.
+proc fb::capgap {rows} { return [expr {max(4.8, 1.1 * $rows + 0.7)}] }
+
+# FEEDBACK BANKS
+# One network in chain order, element 1 (at out) on the left and the range switch on the
+# right. Column i holds element i: its transistor next to the channel ch, a bank channel of
+# five tracks beyond it, then the half on joint a and the half on joint b, each of them one
+# cell of two MIM units. A joint takes t0 or t1 by the parity of its place in the chain, so
+# over any column the tracks carry the two joints of that element only. A vss shield on
+# metal3 and metal4 stands between columns and at both ends, and the one at x0 goes on to the
+# channel's shield track vsskey. dir is 1 for a bank above ch, whose top is then at ych, and
+# -1 for one below it. Returns the bank's far edge.
+proc fb::bank {range x0 ch ych dir element switch half vsskey} {
+    set joints [list out n1$range n2$range n3$range n4$range n5$range end$range]
+    set eb [fb::info $element bbox]
+    set hb [fb::info $half bbox]
+    set tw [expr {[lindex $eb 2] - [lindex $eb 0]}]
+    set pw [expr {[lindex $hb 2] - [lindex $hb 0]}]
+    set hh [expr {[lindex $hb 3] - [lindex $hb 1] - 1.2}]
+    set pitch [expr {max($pw + 3.0, $tw + 1.4)}]
+    set side [expr {$dir > 0 ? "top" : "bottom"}]
+
+    # ROWS
+    # Cells keep the origin their generator drew them at, so every place is taken from the box.
+    set ex [expr {([lindex $eb 0] + [lindex $eb 2]) / 2.0}]
+    set hx [expr {([lindex $hb 0] + [lindex $hb 2]) / 2.0}]
+    set hy [expr {([lindex $hb 1] + [lindex $hb 3]) / 2.0}]
+    set yt [expr {$ych + ($dir > 0 ? 0.6 - [lindex $eb 1] : -0.6 - [lindex $eb 3])}]
+    set yb [expr {$yt + ($dir > 0 ? [lindex $eb 3] + 0.3 : [lindex $eb 1] - 0.3)}]
+    set tracks {}
+    foreach name {m in t0 t1 vss} {
+        dict set tracks $name [expr {$yb + $dir * (0.45 + 0.6 * [dict size $tracks])}]
+    }
+    set ya [expr {$yb + $dir * (3.8 + $hh / 2.0)}]
+    set yf [expr {$ya + $dir * ($hh + 1.8)}]
+    set yend [expr {$yf + $dir * ($hh / 2.0 + 0.9)}]
+    set segments {}
+
+    set x1 [expr {$x0 + max(1.4 + $pw / 2.0, $tw / 2.0 + 0.7)}]
+    set shields [list $x0]
+    for {set i 1} {$i <= 6} {incr i} {
+        set xc [expr {$x1 + ($i - 1) * $pitch}]
+        set a [lindex $joints [expr {$i - 1}]]
+        set b [lindex $joints $i]
+        set ta t[expr {($i - 1) % 2}]
+        set tb t[expr {$i % 2}]
+        set m m$range$i
+
+        # ELEMENT
+        set inst [fb::place $element [expr {$xc - $ex}] $yt]
+        set edge [fb::diff_y $inst $side]
+        set nf [fb::info $element nf]
+        for {set k 0} {$k <= $nf} {incr k} {
+            if {$k % 2} {
+                fb::tie $inst $k $side
+                continue
+            }
+            set track [expr {$k % 4 ? $tb : $ta}]
+            set net [expr {$k % 4 ? $b : $a}]
+            fb::stubto $net [fb::sd_x $inst $k] $edge [dict get $tracks $track]
+            dict lappend segments [list $track $net] [fb::sd_x $inst $k]
+        }
+        fb::stubto $m [fb::sd_x $inst 1] $edge [dict get $tracks m]
+        dict lappend segments [list m $m] [fb::sd_x $inst 1]
+        set gy [fb::gate_y $inst]
+        fb::hwire m1 0.23 [expr {[fb::gate_x $inst 0] - 0.3}] [expr {[fb::gate_x $inst [expr {$nf - 1}]] + 0.3}] $gy
+        fb::stub $ch g$range$i [fb::gate_x $inst 0] $gy
+
+        # HALVES
+        # The top plates meet on metal4 over the gap, and come down at the capacitor's
+        # centre line to the bank channel and on to the channel. Both wires continue the
+        # generator's own strip at its width: a step of a few nm off a wide plate is a notch.
+        fb::place $half [expr {$xc - $hx}] [expr {$ya - $hy}]
+        fb::place $half [expr {$xc - $hx}] [expr {$yf - $hy}]
+        set xm [expr {$xc - $pw / 2.0 + 0.2 + [fb::info $half w] / 2.0}]
+        fb::vwire m4 0.52 $xm [expr {$ya + $dir * $hh / 2.0}] [expr {$yf - $dir * $hh / 2.0}]
+        fb::vwire m4 0.52 $xm [expr {$ya - $dir * $hh / 2.0}] [dict get $tracks m]
+        fb::pad $m $xm [dict get $tracks m]
+        dict lappend segments [list m $m] $xm
+        fb::riser $m $xm [dict get $tracks m] $ch
+
+        # joint a straight into the near half
+        set xn [expr {$xm + 1.5}]
+        fb::riser $a $xn [dict get $tracks $ta] [expr {$ya - $dir * ($hh / 2.0 - 0.3)}]
+        fb::via via2 $xn [dict get $tracks $ta]
+        dict lappend segments [list $ta $a] $xn
+        if {$i == 1} { fb::riser out $xn [dict get $tracks $ta] $ch }
+
+        # joint b along the near half's contact side into the far half
+        set xf [expr {$xc + $pw / 2.0 + 0.65}]
+        set yj [expr {$yf - $dir * ($hh / 2.0 - 0.3)}]
+        fb::riser $b $xf [dict get $tracks $tb] $yj
+        fb::hwire m3 0.4 [expr {$xc + $pw / 2.0 - 0.4}] $xf $yj
+        fb::via via2 $xf [dict get $tracks $tb]
+        dict lappend segments [list $tb $b] $xf
+
+        lappend shields [expr {$xf + 0.7}]
+    }
+
+    # RANGE SWITCH
+    set sb [fb::info $switch bbox]
+    set xs [expr {max($xc + $tw / 2.0 + 1.4, [lindex $shields end] + 0.6) - [lindex $sb 0]}]
+    set inst [fb::place $switch $xs [expr {$ych + ($dir > 0 ? 0.6 - [lindex $sb 1] : -0.6 - [lindex $sb 3])}]]
+    set edge [fb::diff_y $inst $side]
+    set end [lindex $joints 6]
+    fb::stubto $end [fb::sd_x $inst 0] $edge [dict get $tracks t0]
+    dict lappend segments [list t0 $end] [fb::sd_x $inst 0]
+    set xi [fb::sd_x $inst 1]
+    set xr [expr {$xi + 0.6}]
+    fb::stubto in $xi $edge [dict get $tracks in]
+    fb::riser in $xr [dict get $tracks in] $ch
+    fb::via via2 $xr [dict get $tracks in]
+    dict lappend segments [list in in] $xi $xr
+    fb::stub $ch sel_[dict get {h hi l lo} $range] $xs [fb::gate_y $inst]
+    set xg [fb::ring $inst left]
+    set yc [expr {([fb::diff_y $inst top] + [fb::diff_y $inst bottom]) / 2.0}]
+    fb::via mcon $xg $yc
+    fb::stubto vss $xg $yc [dict get $tracks vss]
+    dict lappend segments [list vss vss] $xg
+
+    # SHIELDS
+    set ys [dict get $tracks vss]
+    foreach x $shields {
+        fb::riser vss $x $ys $yend
+        fb::vwire m4 0.4 $x $ys $yend
+        fb::via via3 $x $ys
+        fb::via via3 $x $yend
+        fb::via via2 $x $ys
+        dict lappend segments [list vss vss] $x
+    }
+    set yv [fb::track $ch $vsskey]
+    fb::riser vss $x0 $ys $yv
+    fb::via via2 $x0 $yv
+    fb::reach $ch $vsskey $x0
+
+    # BANK CHANNEL
+    dict for {key places} $segments {
+        lassign $key track net
+        set y [dict get $tracks $track]
+        set left [expr {[tcl::mathfunc::min {*}$places] - 0.25}]
+        set right [expr {max([tcl::mathfunc::max {*}$places] + 0.25, $left + 0.4)}]
+        fb::claim m2 $net $left [expr {$y - 0.16}] $right [expr {$y + 0.16}]
+        fb::hwire m2 0.32 $left $right $y
+    }
+    return $yend
+}
+
+# Depth of a bank from its channel edge to its far edge, as drawn by fb::bank.
+proc fb::bankdepth {element half} {
+    set eb [fb::info $element bbox]
+    set hb [fb::info $half bbox]
+    set hh [expr {[lindex $hb 3] - [lindex $hb 1] - 1.2}]
+    return [expr {0.9 + [lindex $eb 3] - [lindex $eb 1] + 3.8 + 2.0 * $hh + 2.7}]
+}
+
+# Metal3 pad with via2 and via3, where metal4 comes down to a metal2 track.
+proc fb::pad {net x y} {
+    fb::claim m3 $net [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    fb::square m3 $x $y 0.25
+    fb::via via3 $x $y
+    fb::via via2 $x $y
 }
 
 # Metal2 from a point to a metal3 track at xt, with via1 at the point and via2 at the track.
