@@ -30,7 +30,7 @@ $(BUILD)/chanctl.sp: ip/chanctl.sp | $(BUILD)
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl extract
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
@@ -39,7 +39,7 @@ check: test signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 # WHOLE CHANNEL AT TT
-tt: rtl
+tt: rtl extract
 	@set -e; for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | head -n 1; done
 
 # DESIGN REVIEW RUNS
@@ -109,9 +109,11 @@ layout:
 layout-png: layout
 	klayout -zz -r doc/fbcore_layout.py -rd gds=$(BUILD)/layout/fbcore.gds -rd png=doc/fbcore_layout.png
 
-# the core's extraction for the plain ngspice review runs
+# the core's extraction, and the same with its parallel units merged, which the channel's
+# benches and the plain ngspice review runs simulate
 extract: layout
 	$(SIGNOFF) extract signoff/fbcore.toml fbcore
+	$(PYTHON) -m aegpyro.netlist $(BUILD)/extracted/fbcore.spice $(BUILD)/extracted/fbcore_merged.spice
 
 $(BUILD):
 	mkdir -p $@

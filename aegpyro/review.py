@@ -10,8 +10,9 @@ process and passive corners. Channel benches that write vectors rather than prin
 are measured with their aegpyro.post function. A figure with a bound is marked met or
 missed, and a run that fails is written as failed with its reason.
 
-Decks that use the feedback core run its extraction, build/extracted/fbcore.spice, which
-`make extract` writes from the drawn layout. Every other block is its schematic.
+Decks that use the feedback core run its extraction with parallel units merged,
+build/extracted/fbcore_merged.spice, which `make extract` writes from the drawn layout, as
+the channel's benches do. Every other block is its schematic.
 """
 
 import math
@@ -31,7 +32,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK / "sky130A/libs.tech/combined"
 CELLS = PDK / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TIMEOUT_S = 1800
-EXTRACTED = ROOT / "build/extracted/fbcore.spice"
+EXTRACTED = ROOT / "build/extracted/fbcore_merged.spice"
 BLOCKS = ".include benches/blocks.sp"
 CORE = ".include ip/fbcore.sp"
 

@@ -1,2 +1,2 @@
 * Written by aegpyro.trimbench --typical; do not edit.
-.param code_hi=16 code_lo=16
+.param code_hi=18 code_lo=17
