@@ -45,11 +45,16 @@ tt: rtl extract
 # DESIGN REVIEW RUNS
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings
 
-review-r1: rtl
-	@set -e; mkdir -p doc/review; : > doc/review/powerup.txt; \
+# twelve powerup runs, four at a time, each in a folder of its own; the table keeps their order
+review-r1: rtl extract
+	@set -e; mkdir -p doc/review $(BUILD)/review-r1; \
 	for corner in tt ss_cold ff_hot; do for case in vcmramp=0 vcmramp=1 offset=0.05 offset=-0.05; do \
-	  echo "$$corner $$case: $$($(SIGNOFF) sim $(CONFIG) powerup --corner $$corner --at $$case | head -n 1)" | tee -a doc/review/powerup.txt; \
-	done; done
+	  echo "$$corner $$case"; done; done | \
+	xargs -P 4 -L 1 sh -c '$(SIGNOFF) sim $(CONFIG) powerup --corner $$0 --at $$1 --out $(BUILD)/review-r1/$$0_$$1 \
+	  > $(BUILD)/review-r1/$$0_$$1.log 2>&1 || echo "failed: exit $$?" >> $(BUILD)/review-r1/$$0_$$1.log'; \
+	for corner in tt ss_cold ff_hot; do for case in vcmramp=0 vcmramp=1 offset=0.05 offset=-0.05; do \
+	  echo "$$corner $$case: $$(grep -m 1 -e '^powerup ' -e '^failed' $(BUILD)/review-r1/$${corner}_$$case.log || echo 'failed: no figures')"; \
+	done; done | tee doc/review/powerup.txt
 
 review-r2: extract
 	$(PYTHON) -m aegpyro.review replica_op
@@ -83,7 +88,7 @@ review-recover: SAMPLES ?= 40
 review-recover: rtl
 	@test -n '$(CASE)' || { echo 'usage: make review-recover CASE="shunt=100g,sign=1,after=1" [SAMPLES=40]' >&2; exit 2; }
 	@mkdir -p doc/review $(BUILD); out=$(BUILD)/review-recover; \
-	$(SIGNOFF) sim $(CONFIG) recover --corner ss_cold --samples $(SAMPLES) -j 2 \
+	$(SIGNOFF) sim $(CONFIG) recover --corner ss_cold --samples $(SAMPLES) -j 4 \
 	  --at $$(echo '$(CASE)' | sed 's/,/ --at /g') --out $$out > $$out.log 2>&1; \
 	{ echo "Written by make review-recover CASE=\"$(CASE)\" SAMPLES=$(SAMPLES) (signoff sim at ss_cold); schematic."; \
 	  echo "Each sample's held copy is another die, so self_hi_mv and self_lo_mv (against the same record before the pulse) are the recovery figures; err is against the held copy."; \
@@ -92,7 +97,7 @@ review-recover: rtl
 review-swing: SAMPLES ?= 40
 review-swing: rtl
 	@mkdir -p doc/review $(BUILD); out=$(BUILD)/review-swing; \
-	$(SIGNOFF) sim $(CONFIG) swing --corner ss_cold --samples $(SAMPLES) -j 2 --out $$out > $$out.log 2>&1; \
+	$(SIGNOFF) sim $(CONFIG) swing --corner ss_cold --samples $(SAMPLES) -j 4 --out $$out > $$out.log 2>&1; \
 	{ echo "Written by make review-swing SAMPLES=$(SAMPLES) (signoff sim of the swing bench at ss_cold); schematic."; \
 	  cat $$out.log; echo; $(PYTHON) -m aegpyro.transfer $$out; } > doc/review/swing.txt && cat doc/review/swing.txt
 

@@ -35,6 +35,8 @@ TIMEOUT_S = 1800
 EXTRACTED = ROOT / "build/extracted/fbcore_merged.spice"
 BLOCKS = ".include benches/blocks.sp"
 CORE = ".include ip/fbcore.sp"
+# replica_op skews the replica sink's threshold by its schematic name, which the extraction renames
+SCHEMATIC_CORE = {"replica_op"}
 
 # CORNERS
 # name: process, vdd, temperature, resistors and MIM capacitors
@@ -159,6 +161,11 @@ def with_extracted_core(body, extracted=EXTRACTED):
     return "\n".join(f".include {extracted}" if line.strip() == CORE else line for line in lines) + "\n"
 
 
+def extracted_core(path):
+    """Whether the deck at path runs the drawn core's extraction rather than its schematic."""
+    return Path(path).stem not in SCHEMATIC_CORE and uses_core((ROOT / path).read_text())
+
+
 def run(path, corner, post_figures=None):
     """Run the deck at path (from the project root) at a corner, in a folder of its own.
 
@@ -169,7 +176,9 @@ def run(path, corner, post_figures=None):
     deck = ROOT / path
     if not deck.is_file():
         raise MeasurementError(f"{what}: no deck {path}")
-    body = with_extracted_core(deck.read_text().split("\n", 1)[1])
+    body = deck.read_text().split("\n", 1)[1]
+    if extracted_core(path):
+        body = with_extracted_core(body)
     text = header(corner, Path(path).stem)
     if "controls" in body:
         text += f".include {CELLS}\n"
@@ -330,7 +339,7 @@ def main(arguments=None):
     name = arguments[0]
     if name == "crossings":
         lines, failures = run_crossings()
-        write(name, lines, "Written by make review-crossings (plain ngspice, kit models of sky130A); feedback core extracted from its layout, other blocks schematic.")
+        write(name, lines, "Written by make review-crossings (plain ngspice, kit models of sky130A); feedback core extracted from its layout (schematic in replica_op, which alters a device by name), other blocks schematic.")
         if failures:
             print(f"{len(failures)} failed runs or figures", file=sys.stderr)
         return 1 if failures else 0
@@ -348,7 +357,7 @@ def main(arguments=None):
         print(error, file=sys.stderr)
         return 1
     source = "feedback core extracted from its layout, other blocks schematic" \
-        if uses_core((ROOT / "benches/review" / f"{name}.sp").read_text()) else "schematic"
+        if extracted_core(f"benches/review/{name}.sp") else "schematic"
     write(name, lines, f"Written by python3 -m aegpyro.review {name}, plain ngspice; {source}.")
     return 0
 

@@ -213,3 +213,9 @@ def test_deck_without_the_core_is_unchanged(tmp_path):
 def test_missing_extraction_fails(tmp_path):
     with pytest.raises(MeasurementError):
         review.with_extracted_core(".include ip/fbcore.sp\n", tmp_path / "absent.spice")
+
+
+def test_replica_op_keeps_the_schematic_core():
+    assert not review.extracted_core("benches/review/replica_op.sp")
+    assert review.extracted_core("benches/review/fbnet_cf.sp")
+    assert not review.extracted_core("benches/review/trimdac_dc.sp")

@@ -87,9 +87,19 @@ repeat 2
       let level = v(out)
       ac lin 1 1 1
       let level_db = db(-v(out) / v(inn))
-      if level_db < limit_db
-        let swing[side] = last_out + (level - last_out) * (last_db - limit_db) / (last_db - level_db)
+      * Each op starts afresh and can land on the servo's other solution, with inn above vdd and
+      * the input pair reversed. A jump of more than 0.1 V ends the search at the last point held,
+      * which understates the swing.
+      if abs(level - last_out) > 0.1
+        let swing[side] = last_out
         let found = 1
+        echo "note: out jumped to $&level V, swing taken at the last point held"
+      end
+      if found = 0
+        if level_db < limit_db
+          let swing[side] = last_out + (level - last_out) * (last_db - limit_db) / (last_db - level_db)
+          let found = 1
+        end
       end
       let last_db = level_db
       let last_out = level
