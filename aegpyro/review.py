@@ -32,6 +32,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK / "sky130A/libs.tech/combined"
 CELLS = PDK / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TIMEOUT_S = 1800
+FLICKER_SHARE = 0.01
 EXTRACTED = ROOT / "build/extracted/fbcore_merged.spice"
 BLOCKS = ".include benches/blocks.sp"
 CORE = ".include ip/fbcore.sp"
@@ -243,6 +244,23 @@ def trim_summary():
     return lines
 
 
+def largest_flicker(rows, share=FLICKER_SHARE):
+    """The noise totals and the 1/f contributions of at least share of their total, largest first.
+
+    A contribution such as onoise_total.m.x1.1overf belongs to onoise_total.
+    """
+    totals = {figure: value for _, figure, value in rows if figure in ("onoise_total", "inoise_total")}
+    if not totals:
+        raise MeasurementError("no noise totals printed")
+    kept = [row for row in rows if row[1] in totals]
+    parts = []
+    for row in rows:
+        total = row[1].split(".", 1)[0]
+        if row[1].endswith("1overf") and total in totals and row[2] >= share * totals[total]:
+            parts.append(row)
+    return kept + sorted(parts, key=lambda row: -row[2])
+
+
 def judge(value, bound):
     low, high = bound
     return "missed" if (low is not None and value < low) or (high is not None and value > high) else "met"
@@ -345,14 +363,14 @@ def main(arguments=None):
         return 1 if failures else 0
     try:
         if name == "trim":
-            write(name, trim_summary(), f"Written by python3 -m aegpyro.review {name} from the trim bench's 40 samples; schematic.")
+            write(name, trim_summary(), f"Written by python3 -m aegpyro.review {name} from the trim bench's 40 samples; feedback core extracted from its layout, other blocks schematic.")
             return 0
-        keep = (lambda figure: figure.endswith("1overf") or figure in ("onoise_total", "inoise_total")) \
-            if name == "flicker" else (lambda figure: True)
         lines = [f"{'corner':10} {'step':8} {'figure':24} value"]
         for corner in RUNS[name]:
-            lines += [f"{corner:10} {step or '-':8} {figure:24} {value:.6g}"
-                      for step, figure, value in simulate(name, corner) if keep(figure)]
+            rows = simulate(name, corner)
+            if name == "flicker":
+                rows = largest_flicker(rows)
+            lines += [f"{corner:10} {step or '-':8} {figure:24} {value:.6g}" for step, figure, value in rows]
     except MeasurementError as error:
         print(error, file=sys.stderr)
         return 1

@@ -18,7 +18,7 @@ fb::device prl  pfet_01v8 {w 1 l 1 nf 20 guard 1 topc 0 botc 1}      ;# lo eleme
 fb::device swh  nfet_01v8 {w 0.42 l 1 guard 1 topc 1 botc 0}         ;# range switches
 fb::device swl  nfet_01v8 {w 0.42 l 1 guard 1 topc 0 botc 1}
 foreach range {hi lo} {
-    fb::device c$range cap_mim_m3_1 [dict merge [fb::units [file join $root ip fbcore.sp] x$range] {nx 1 ny 2 tconnect 1 bconnect 1}]
+    fb::device c$range cap_mim_m3_1 [dict merge [fb::units [file join $root ip fbcore.sp] x$range] {nx 1 ny 1 tconnect 1 bconnect 1}]
 }
 fb::device dac  nfet_01v8 {w 0.42 l 16 guard 0}                     ;# trim DAC unit
 fb::device ref  nfet_01v8 {w 1 l 4 guard 0}                          ;# reference mirror unit
@@ -386,8 +386,9 @@ for {set i 1} {$i < $slot - 2} {incr i} {
 }
 
 # FEEDBACK BANKS
-# hi right of the replica's lane, lo from the left edge, where vss climbs
-set yhibottom [fb::bank h [expr {$xlane + 3.3}] folgate $ygate -1 prh swh chi vss#0]
+# hi right of the replica's lane, lo from the left edge. The hi bank's out riser climbs the
+# whole channel, so the hi bank stands 1 um further right, clear of the lo bank's well risers.
+set yhibottom [fb::bank h [expr {$xlane + 4.3}] folgate $ygate -1 prh swh chi vss#0]
 if {$yhibottom < $reptop + 0.3} { error "hi bank reaches down to $yhibottom, into the replica at $reptop" }
 fb::bank l 2.5 folgate $top 1 prl swl clo vss#15
 

@@ -303,40 +303,44 @@ proc fb::capgap {rows} { return [expr {max(4.8, 1.1 * $rows + 0.7)}] }
 # FEEDBACK BANKS
 # One network in chain order, element 1 (at out) on the left and the range switch on the
 # right. Column i holds element i: its transistor next to the channel ch, a bank channel of
-# five tracks beyond it, then the half on joint a and the half on joint b, each of them one
-# cell of two MIM units. A joint takes t0 or t1 by the parity of its place in the chain, so
-# over any column the tracks carry the two joints of that element only. A vss shield on
-# metal3 and metal4 stands between columns and at both ends, and the one at x0 goes on to the
-# channel's shield track vsskey. dir is 1 for a bank above ch, whose top is then at ych, and
-# -1 for one below it. Returns the bank's far edge.
-proc fb::bank {range x0 ch ych dir element switch half vsskey} {
+# five tracks beyond it, then four MIM units of one cell from the transistor outward in the
+# order a, b, b, a of the element's joints, so both halves share one centroid. A joint takes t0
+# or t1 by the parity of its place in the chain, so over any column the tracks carry the two
+# joints of that element only. A vss shield on metal3 and metal4 stands between columns and
+# at both ends, and the first one goes on to the channel's shield track vsskey. A dummy
+# column beyond each end shield and a dummy row along the far edge close the array. dir is 1
+# for a bank above ch, whose top is then at ych, and -1 for one below it. x0 is the left edge
+# of the dummy column. Returns the bank's far edge.
+proc fb::bank {range x0 ch ych dir element switch unit vsskey} {
     set joints [list out n1$range n2$range n3$range n4$range n5$range end$range]
     set eb [fb::info $element bbox]
-    set hb [fb::info $half bbox]
+    set ub [fb::info $unit bbox]
     set tw [expr {[lindex $eb 2] - [lindex $eb 0]}]
-    set pw [expr {[lindex $hb 2] - [lindex $hb 0]}]
-    set hh [expr {[lindex $hb 3] - [lindex $hb 1] - 1.2}]
-    set pitch [expr {max($pw + 3.0, $tw + 1.4)}]
+    set pw [expr {[lindex $ub 2] - [lindex $ub 0]}]
+    set uh [expr {[lindex $ub 3] - [lindex $ub 1]}]
+    set pitch [fb::bankpitch $element $unit]
     set side [expr {$dir > 0 ? "top" : "bottom"}]
 
     # ROWS
     # Cells keep the origin their generator drew them at, so every place is taken from the box.
     set ex [expr {([lindex $eb 0] + [lindex $eb 2]) / 2.0}]
-    set hx [expr {([lindex $hb 0] + [lindex $hb 2]) / 2.0}]
-    set hy [expr {([lindex $hb 1] + [lindex $hb 3]) / 2.0}]
+    set ux [expr {([lindex $ub 0] + [lindex $ub 2]) / 2.0}]
+    set uy [expr {([lindex $ub 1] + [lindex $ub 3]) / 2.0}]
     set yt [expr {$ych + ($dir > 0 ? 0.6 - [lindex $eb 1] : -0.6 - [lindex $eb 3])}]
     set yb [expr {$yt + ($dir > 0 ? [lindex $eb 3] + 0.3 : [lindex $eb 1] - 0.3)}]
     set tracks {}
     foreach name {m in t0 t1 vss} {
         dict set tracks $name [expr {$yb + $dir * (0.45 + 0.6 * [dict size $tracks])}]
     }
-    set ya [expr {$yb + $dir * (3.8 + $hh / 2.0)}]
-    set yf [expr {$ya + $dir * ($hh + 1.8)}]
-    set yend [expr {$yf + $dir * ($hh / 2.0 + 0.9)}]
+    set rows {}
+    for {set r 0} {$r < 5} {incr r} {
+        lappend rows [expr {$yb + $dir * (3.8 + $uh / 2.0 + $r * ($uh + 1.2))}]
+    }
+    set yend [expr {[lindex $rows end] + $dir * ($uh / 2.0 + 0.9)}]
     set segments {}
 
-    set x1 [expr {$x0 + max(1.4 + $pw / 2.0, $tw / 2.0 + 0.7)}]
-    set shields [list $x0]
+    set shields [list [expr {$x0 + $pitch}]]
+    set x1 [expr {[lindex $shields 0] + max(1.4 + $pw / 2.0, $tw / 2.0 + 0.7)}]
     for {set i 1} {$i <= 6} {incr i} {
         set xc [expr {$x1 + ($i - 1) * $pitch}]
         set a [lindex $joints [expr {$i - 1}]]
@@ -365,29 +369,39 @@ proc fb::bank {range x0 ch ych dir element switch half vsskey} {
         fb::hwire m1 0.23 [expr {[fb::gate_x $inst 0] - 0.3}] [expr {[fb::gate_x $inst [expr {$nf - 1}]] + 0.3}] $gy
         fb::stub $ch g$range$i [fb::gate_x $inst 0] $gy
 
-        # HALVES
-        # The top plates meet on metal4 over the gap, and come down at the capacitor's
-        # centre line to the bank channel and on to the channel. Both wires continue the
-        # generator's own strip at its width: a step of a few nm off a wide plate is a notch.
-        fb::place $half [expr {$xc - $hx}] [expr {$ya - $hy}]
-        fb::place $half [expr {$xc - $hx}] [expr {$yf - $hy}]
-        set xm [expr {$xc - $pw / 2.0 + 0.2 + [fb::info $half w] / 2.0}]
-        fb::vwire m4 0.52 $xm [expr {$ya + $dir * $hh / 2.0}] [expr {$yf - $dir * $hh / 2.0}]
-        fb::vwire m4 0.52 $xm [expr {$ya - $dir * $hh / 2.0}] [dict get $tracks m]
+        # UNITS
+        # The top plates meet on metal4 at the capacitor's centre line, which comes down to the
+        # bank channel and on to the channel. The b units meet on the generator's bottom-plate
+        # strip over their gap, at its width: a step of a few nm off a wide plate is a notch.
+        foreach y [lrange $rows 0 3] { fb::place $unit [expr {$xc - $ux}] [expr {$y - $uy}] }
+        lassign $rows y1 y2 y3 y4
+        set xm [expr {$xc - $pw / 2.0 + 0.2 + [fb::info $unit w] / 2.0}]
+        fb::vwire m4 0.52 $xm $y4 [dict get $tracks m]
         fb::pad $m $xm [dict get $tracks m]
         dict lappend segments [list m $m] $xm
         fb::riser $m $xm [dict get $tracks m] $ch
+        fb::vwire m4 0.48 [expr {$xc + $pw / 2.0 - 0.26}] $y2 $y3
 
-        # joint a straight into the near half
+        # joint a straight into the near unit
         set xn [expr {$xm + 1.5}]
-        fb::riser $a $xn [dict get $tracks $ta] [expr {$ya - $dir * ($hh / 2.0 - 0.3)}]
+        fb::riser $a $xn [dict get $tracks $ta] [expr {$y1 - $dir * ($uh / 2.0 - 0.3)}]
         fb::via via2 $xn [dict get $tracks $ta]
         dict lappend segments [list $ta $a] $xn
         if {$i == 1} { fb::riser out $xn [dict get $tracks $ta] $ch }
 
-        # joint b along the near half's contact side into the far half
+        # and on metal4 along the left gap to the far unit, from a tab at each unit's outer corner
+        set xa [expr {$xc - $pw / 2.0 - 0.53}]
+        set ya1 [expr {$y1 - $dir * ($uh / 2.0 - 0.19)}]
+        set ya4 [expr {$y4 + $dir * ($uh / 2.0 - 0.19)}]
+        foreach y [list $ya1 $ya4] {
+            fb::rect m3 [expr {$xa - 0.19}] [expr {$y - 0.19}] [expr {$xc - $pw / 2.0 + 0.1}] [expr {$y + 0.19}]
+            fb::via via3 $xa $y
+        }
+        fb::vwire m4 0.5 $xa $ya1 $ya4
+
+        # joint b along the near unit's contact side into the second unit
         set xf [expr {$xc + $pw / 2.0 + 0.65}]
-        set yj [expr {$yf - $dir * ($hh / 2.0 - 0.3)}]
+        set yj [expr {$y2 - $dir * ($uh / 2.0 - 0.3)}]
         fb::riser $b $xf [dict get $tracks $tb] $yj
         fb::hwire m3 0.4 [expr {$xc + $pw / 2.0 - 0.4}] $xf $yj
         fb::via via2 $xf [dict get $tracks $tb]
@@ -396,8 +410,19 @@ proc fb::bank {range x0 ch ych dir element switch half vsskey} {
         lappend shields [expr {$xf + 0.7}]
     }
 
+    # DUMMIES
+    # Each dummy unit is tied to a shield beside it: a row unit to the shield right of its
+    # column, an end column to the outer shield next to it.
+    for {set c 0} {$c <= 7} {incr c} {
+        set xc [expr {$x1 + ($c - 1) * $pitch}]
+        set places [lrange $rows end end]
+        if {$c == 0 || $c == 7} { set places $rows }
+        foreach y $places { fb::dummy $unit $xc $y [lindex $shields [expr {min($c, 6)}]] }
+    }
+
     # RANGE SWITCH
     set sb [fb::info $switch bbox]
+    set xc [expr {$x1 + 5 * $pitch}]
     set xs [expr {max($xc + $tw / 2.0 + 1.4, [lindex $shields end] + 0.6) - [lindex $sb 0]}]
     set inst [fb::place $switch $xs [expr {$ych + ($dir > 0 ? 0.6 - [lindex $sb 1] : -0.6 - [lindex $sb 3])}]]
     set edge [fb::diff_y $inst $side]
@@ -427,10 +452,11 @@ proc fb::bank {range x0 ch ych dir element switch half vsskey} {
         fb::via via2 $x $ys
         dict lappend segments [list vss vss] $x
     }
+    set xv [lindex $shields 0]
     set yv [fb::track $ch $vsskey]
-    fb::riser vss $x0 $ys $yv
-    fb::via via2 $x0 $yv
-    fb::reach $ch $vsskey $x0
+    fb::riser vss $xv $ys $yv
+    fb::via via2 $xv $yv
+    fb::reach $ch $vsskey $xv
 
     # BANK CHANNEL
     dict for {key places} $segments {
@@ -444,12 +470,35 @@ proc fb::bank {range x0 ch ych dir element switch half vsskey} {
     return $yend
 }
 
-# Depth of a bank from its channel edge to its far edge, as drawn by fb::bank.
-proc fb::bankdepth {element half} {
+# A dummy unit centred at (cx, cy) with both plates on vss: metal4 joins the top plate to the
+# bottom plate's strip and runs on to the shield at xs.
+proc fb::dummy {unit cx cy xs} {
+    set ub [fb::info $unit bbox]
+    set pw [expr {[lindex $ub 2] - [lindex $ub 0]}]
+    fb::place $unit [expr {$cx - ([lindex $ub 0] + [lindex $ub 2]) / 2.0}] [expr {$cy - ([lindex $ub 1] + [lindex $ub 3]) / 2.0}]
+    set plate [expr {$cx - $pw / 2.0 + 0.2 + [fb::info $unit w]}]
+    set strip [expr {$cx + $pw / 2.0 - 0.02}]
+    fb::hwire m4 0.6 [expr {$plate - 0.7}] [expr {$strip - 0.3}] $cy
+    if {$xs > $cx} {
+        fb::hwire m4 0.6 [expr {$strip - 0.3}] $xs $cy
+    } else {
+        fb::hwire m4 0.6 $xs [expr {$cx - $pw / 2.0 + 1.5}] $cy
+    }
+}
+
+# Column pitch of a bank, as drawn by fb::bank.
+proc fb::bankpitch {element unit} {
     set eb [fb::info $element bbox]
-    set hb [fb::info $half bbox]
-    set hh [expr {[lindex $hb 3] - [lindex $hb 1] - 1.2}]
-    return [expr {0.9 + [lindex $eb 3] - [lindex $eb 1] + 3.8 + 2.0 * $hh + 2.7}]
+    set ub [fb::info $unit bbox]
+    return [expr {max([lindex $ub 2] - [lindex $ub 0] + 3.0, [lindex $eb 2] - [lindex $eb 0] + 1.4)}]
+}
+
+# Depth of a bank from its channel edge to its far edge, as drawn by fb::bank.
+proc fb::bankdepth {element unit} {
+    set eb [fb::info $element bbox]
+    set ub [fb::info $unit bbox]
+    set uh [expr {[lindex $ub 3] - [lindex $ub 1]}]
+    return [expr {0.9 + [lindex $eb 3] - [lindex $eb 1] + 3.8 + 5.0 * $uh + 4.8 + 0.9}]
 }
 
 # Metal3 pad with via2 and via3, where metal4 comes down to a metal2 track.

@@ -219,3 +219,15 @@ def test_replica_op_keeps_the_schematic_core():
     assert not review.extracted_core("benches/review/replica_op.sp")
     assert review.extracted_core("benches/review/fbnet_cf.sp")
     assert not review.extracted_core("benches/review/trimdac_dc.sp")
+
+
+def test_largest_flicker_keeps_totals_and_big_parts_in_order():
+    rows = [("", "onoise_total", 1.0), ("", "inoise_total", 2.0),
+            ("", "onoise_total.m.xsmall.1overf", 0.005), ("", "onoise_total.m.xa.1overf", 0.2),
+            ("", "onoise_total.m.xb.1overf", 0.5), ("", "inoise_total.m.xa.1overf", 0.01),
+            ("", "onoise_total.m.xa.thermal", 0.9)]
+    kept = review.largest_flicker(rows)
+    assert [figure for _, figure, _ in kept] == ["onoise_total", "inoise_total", "onoise_total.m.xb.1overf",
+                                                 "onoise_total.m.xa.1overf"]
+    with pytest.raises(MeasurementError):
+        review.largest_flicker([("", "onoise_total.m.xa.1overf", 0.2)])
