@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/aegpyrochannel.toml
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := chanctl_cosim
-BENCHES  := ac loop noise replica idd chop powerup range overload lin
+BENCHES  := ac loop noise replica idd chop powerup range overload lin recover swing
 
 .PHONY: rtl cosim test check tt signoff review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings review-recover review-swing layout layout-png extract clean
 .DELETE_ON_ERROR:
@@ -40,7 +40,11 @@ check: test signoff
 
 # WHOLE CHANNEL AT TT
 tt: rtl extract
-	@set -e; for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt | head -n 1; done
+	@set -e; for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > $(BUILD)/tt_$$bench.log 2>&1 || { cat $(BUILD)/tt_$$bench.log; exit 1; }; \
+	  grep -v '^row ' $(BUILD)/tt_$$bench.log; done; \
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 > $(BUILD)/tt_trim.log 2>&1 || { cat $(BUILD)/tt_trim.log; exit 1; }; \
+	grep -v '^row ' $(BUILD)/tt_trim.log
 
 # DESIGN REVIEW RUNS
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings
@@ -88,7 +92,7 @@ review-recover: SAMPLES ?= 40
 review-recover: rtl
 	@test -n '$(CASE)' || { echo 'usage: make review-recover CASE="shunt=100g,sign=1,after=1" [SAMPLES=40]' >&2; exit 2; }
 	@mkdir -p doc/review $(BUILD); out=$(BUILD)/review-recover; \
-	$(SIGNOFF) sim $(CONFIG) recover --corner ss_cold --samples $(SAMPLES) -j 4 \
+	$(SIGNOFF) sim $(CONFIG) recover --corner ss_cold --samples $(SAMPLES) -j 6 \
 	  --at $$(echo '$(CASE)' | sed 's/,/ --at /g') --out $$out > $$out.log 2>&1; \
 	{ echo "Written by make review-recover CASE=\"$(CASE)\" SAMPLES=$(SAMPLES) (signoff sim at ss_cold); schematic."; \
 	  echo "Each sample's held copy is another die, so self_hi_mv and self_lo_mv (against the same record before the pulse) are the recovery figures; err is against the held copy."; \
@@ -97,7 +101,7 @@ review-recover: rtl
 review-swing: SAMPLES ?= 40
 review-swing: rtl
 	@mkdir -p doc/review $(BUILD); out=$(BUILD)/review-swing; \
-	$(SIGNOFF) sim $(CONFIG) swing --corner ss_cold --samples $(SAMPLES) -j 4 --out $$out > $$out.log 2>&1; \
+	$(SIGNOFF) sim $(CONFIG) swing --corner ss_cold --samples $(SAMPLES) -j 6 --out $$out > $$out.log 2>&1; \
 	{ echo "Written by make review-swing SAMPLES=$(SAMPLES) (signoff sim of the swing bench at ss_cold); schematic."; \
 	  cat $$out.log; echo; $(PYTHON) -m aegpyro.transfer $$out; } > doc/review/swing.txt && cat doc/review/swing.txt
 

@@ -1,2 +1,2 @@
 * Written by aegpyro.trimbench --typical; do not edit.
-.param code_hi=18 code_lo=17
+.param code_hi=15 code_lo=13

@@ -241,9 +241,9 @@ set yfol [expr {$ydnw + 1.03 + 0.6 + 1.9}]
 set ydnwtop [expr {$yfol + 1.9 + 0.6 + 1.03}]
 
 # REPLICA UNITS
-# 33 units of 1/1 and three spares tied to rg, 4 x 9 in one n-well at vcm, with dummy rows
+# 30 units of 1/1 and six spares tied to rg, 4 x 9 in one n-well at vcm, with dummy rows
 # and columns on vcm
-set repslots [fb::centroid 4 9 3.0 1.64 {real 16} {real spare} {spare spare}]
+set repslots [fb::centroid 4 9 3.0 1.64 {real 14 spare 2} {real real} {spare spare}]
 set s 0.645
 set dy 1.64
 set x [expr {$xlane + 5.0}]
