@@ -94,7 +94,7 @@ review-recover: rtl
 	@mkdir -p doc/review $(BUILD); out=$(BUILD)/review-recover; \
 	$(SIGNOFF) sim $(CONFIG) recover --corner ss_cold --samples $(SAMPLES) -j 6 \
 	  --at $$(echo '$(CASE)' | sed 's/,/ --at /g') --out $$out > $$out.log 2>&1; \
-	{ echo "Written by make review-recover CASE=\"$(CASE)\" SAMPLES=$(SAMPLES) (signoff sim at ss_cold); schematic."; \
+	{ echo "Written by make review-recover CASE=\"$(CASE)\" SAMPLES=$(SAMPLES) (signoff sim at ss_cold); feedback core extracted from its layout, other blocks schematic."; \
 	  echo "Each sample's held copy is another die, so self_hi_mv and self_lo_mv (against the same record before the pulse) are the recovery figures; err is against the held copy."; \
 	  cat $$out.log; echo; $(PYTHON) -m aegpyro.transfer $$out; } > doc/review/recover.txt && cat doc/review/recover.txt
 
@@ -102,7 +102,7 @@ review-swing: SAMPLES ?= 40
 review-swing: rtl
 	@mkdir -p doc/review $(BUILD); out=$(BUILD)/review-swing; \
 	$(SIGNOFF) sim $(CONFIG) swing --corner ss_cold --samples $(SAMPLES) -j 6 --out $$out > $$out.log 2>&1; \
-	{ echo "Written by make review-swing SAMPLES=$(SAMPLES) (signoff sim of the swing bench at ss_cold); schematic."; \
+	{ echo "Written by make review-swing SAMPLES=$(SAMPLES) (signoff sim of the swing bench at ss_cold); feedback core extracted from its layout, other blocks schematic."; \
 	  cat $$out.log; echo; $(PYTHON) -m aegpyro.transfer $$out; } > doc/review/swing.txt && cat doc/review/swing.txt
 
 # LAYOUT
