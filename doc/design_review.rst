@@ -1,13 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before design work. Each finding below gives the failing case, its
-severity, the fix that was built and the run that covers it, with that run's result. Runs
-named ``make review-rN`` are outside CI and their results are committed under
-``doc/review``. Every figure comes from the schematic (kit models of sky130A, junction
-areas and estimated wire loads), never from a layout, because the core is not drawn yet.
-The R1 and R6 runs were made at commit 531d423, before the trim DAC unit went from 0.5/8 to
-0.42/16. Every other run, and every CI row, is of the circuit as committed.
+The plan was reviewed before design work, the first cut was reviewed once it stood, and each
+later change of the architecture (the overload clamp) was reviewed before it was built into
+the core. Each finding below gives the failing case, its severity, the fix that was built and
+the run that covers it, with that run's result. Runs named ``make review-...`` are outside CI
+and their results are committed under ``doc/review``. The feedback core is drawn, and every
+figure that involves it comes from its extraction (Magic, capacitance only, parallel units
+merged for simulation) with the other blocks as schematics, unless the row says schematic.
+Figures marked CI come from ``signoff run signoff/aegpyrochannel.toml`` in ``.ci/run``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +31,7 @@ The R1 and R6 runs were made at commit 531d423, before the trim DAC unit went fr
        from reset until 256 clocks after release. RST_N is released after VDD settles.
      - powerup bench in CI; ``make review-r1`` (tt, ss_cold, ff_hot; VCM present, VCM
        ramping, IN 50 mV above and below VCM)
-     - Met. In all twelve cases IN comes within 1 mV of its operating point 0.8 to 8.8 ms after the supply ramp, and the output error at 20 ms is under 0.002 mV. The offsets apply to the first power-up only.
+     - Met. In all twelve cases the output error at 20 ms is under 0.0004 mV, and IN comes within 1 mV of its operating point 0.08 to 0.12 ms after the supply ramp, because the clamp pulls IN towards OUT while VDD is low and the loop takes over as it rises. The offsets apply to the first power-up only.
    * - R2
      - The follower current had no design value, so a mirror that cancelled it at the
        replica node starved the replica or latched it.
@@ -36,37 +40,44 @@ The R1 and R6 runs were made at commit 531d423, before the trim DAC unit went fr
        through one inverting stage, and the replica follower uses the same sink as every
        element follower. The servo is Miller-compensated across that stage.
      - replica bench (pm_replica) in CI; ``make review-r2`` (.op at seven corners, replica
-       sink skewed by 2 % each way)
-     - Met. The replica carries Idac to within 0.4 % at all seven corners, and a 2 % skew of its sink moves the element currents by 1.4 %. The follower current is 16 to 610 times Idac. pm_replica 87 to 89 deg.
+       sink skewed by 2 % each way, schematic core because the skew alters a device by name)
+     - Met. The replica carries Idac to within 0.01 % at all seven corners, and a 2 % skew of
+       its sink moves the element currents by 1.5 %. pm_replica 86.5 to 89.2 deg over the CI
+       corners and the crossings.
    * - R3
      - A minimum-length series switch on each DAC leg leaked more than an LSB at 70 C.
      - breaks zt_trimmed at 70 C
-     - Legs switched at their gates, every leg a repeat of one 0.42/16 unit, no short device
-       on Idac. Boost adds current to the mirror line instead of a leg on Idac.
-     - ``make review-r3`` (.dc over 32 codes at 0, 27 and 70 C, ff_hot and ss_cold)
-     - Not met at 70 C. The worst deviation from 24 + code LSB is 0.14 % at 27 C but 1.7 % at 70 C and 2.2 % at ff_hot, at code 0, where the off legs and the Idac junctions leak 0.3 to 0.5 LSB. It is listed in signoff/pending. The rows it guards are met (zt_trimmed).
+     - Every leg a repeat of one 0.42/16 unit with its gate on the line, each binary leg
+       steered to Idac or parked on vdd by a pair of 0.42/2 switches, so an unselected leg
+       never turns off. Boost adds current to the mirror line instead of a leg on Idac.
+     - ``make review-r3`` (.dc over 32 codes at 0, 27 and 70 C, ff_hot and ss_cold,
+       schematic DAC)
+     - Met at the third attempt: 0.04 % worst (70 C), against 0.5 %. The first two attempts,
+       legs switched at their gates, gave 2.2 % and 1.7 % (doc/notes/trimdac-leakage.md).
    * - R4
      - The trim span was off centre and the mismatch larger than budgeted.
      - breaks zt_trimmed_hi
-     - The replica has 49 units, so that the nominal die trims to code 16. The replica
-       follower and sink are eight units each, because their mismatch moves every element at
-       once. Base of 24 LSB, so the step is at most 4 %.
+     - The replica has 33 units for six elements a network. The replica follower and sink
+       are eight units each, because their mismatch moves every element at once. Base of 24
+       LSB, so the step is at most 4 %.
      - trim bench, 40 samples, in CI (``make review-r4`` records the same run)
-     - Met. Over the 40 samples the codes span 6 to 29 (hi) and 8 to 30 (lo), none at 0 or 31. The error before trim has a sigma of 11.9 % (hi) and 11.3 % (lo), from -26 % to +34 %. After trim the worst error at 0, 27 and 70 C is 4.4 % (hi) and 4.0 % (lo), met on the schematic only. Before the replica follower and sink were enlarged the sigma was 14 % and one sample sat at code 31.
+     - Met on the extracted core. Over the 40 samples the codes span 6 to 28 (hi) and 6 to 23 (lo), none at 0 or 31. The error before trim at code 16 spans -25.7 % to +34.5 % (hi, sigma 12.0 %) and -26.5 % to +18.3 % (lo, sigma 10.1 %). After trim the worst error at 0, 27 and 70 C is 3.6 % (hi) and 3.2 % (lo). The nominal die trims to codes 15 and 13 (doc/notes/trim-centre.md).
    * - R5
      - The hi bandwidth was budgeted as a single pole and without the chain's parasitics.
      - breaks bw_hi at ff_hot
-     - MIMs sized for the effective feedback capacitance, bottom plates on the joints, the
-       n-well diode on every floating well, bandwidth taken from the full response.
+     - MIM units sized on the extracted core for about 1 kHz, bottom plates on the joints,
+       each network drawn in chain order with shields, bandwidth taken from the full response.
      - ``make review-r5`` (effective Cf and R of each network); ac and loop in CI at every
        corner
-     - Met. Effective Cf 14.3 to 15.4 fF (hi) and 151 to 156 fF (lo); bw_hi 840 to 1214 Hz, bw_lo 773 to 1038 Hz, pm 88 to 90 deg over tt, ss_cold and ff_hot (CI run of commit e8fa3ef).
+     - Met. Effective Cf 10.8 to 16.7 fF (hi) and 123 to 166 fF (lo) over tt, ss_cold and ff_hot; at the crossings bw_hi spans 921 to 1623 Hz and bw_lo 827 to 1279 Hz, and pm_hi and pm_lo 87.9 to 89.8 deg.
    * - R6
      - A free-running clock in the long transients would overrun the CI budget.
      - breaks the 30-minute aim
      - The clock runs in counted bursts only where chanctl acts.
      - ``make review-r6`` (chop at tt with the clock held and free)
-     - Met. With the clock held, chop at tt takes 30,770 time points (164 s of wall time on a shared machine). With the clock free the same run had not finished when the bench's 20-minute limit stopped it.
+     - Met at commit 531d423 (four elements, schematic): with the clock held, chop at tt took
+       30,770 time points; with the clock free it had not finished when the bench's 20-minute
+       limit stopped it. Not rerun since.
    * - R7
      - The OTA 1/f budget assumed a slope of 1.
      - thin margin on noise_hi
@@ -74,29 +85,214 @@ The R1 and R6 runs were made at commit 531d423, before the trim DAC unit went fr
        0.16 of the input gm.
      - noise bench in CI; ``make review-r7`` (each device's 1/f at the output, tt and
        ff_hot)
-     - Met. noise_hi 160 to 175 fA rms. Of the 171 fA of the review deck at tt, the two OTA input devices and the two loads give 40 to 49 fA of 1/f each and every other device under 8 fA; the rest is the detector shunt.
+     - Met. Of the 173 fA (tt) and 180 fA (ff_hot) of the review deck, the two OTA input devices and the two loads give 40 to 51 fA of 1/f each and every other device under 8 fA; the rest is the detector shunt.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 16 16
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
    * - C1
      - A hi range railed by a 100 pA lamp is changed to lo. With boost off the lo chain
        cannot clear the 0.3 V left on IN within 20 ms.
      - breaks settle_range_to_lo in use
-     - chanctl holds boost for 512 clocks after the lo switch closes on a change to lo
-       (256 was tried first).
+     - chanctl holds boost for 512 clocks after the lo switch closes on a change to lo. The
+       overload clamp now also keeps IN at VCM while hi is railed.
      - overload bench in CI, row range_overload_to_lo, shunt 1 and 10 GOhm
-     - Met after the fix: 0.17 mV worst (ss_cold, 10 GOhm). With 256 clocks and the first followers it read 518 mV at tt and 10 GOhm. The run also showed that the lo range can latch railed after a lamp beyond its range, which is listed in signoff/pending.
+     - C1_RESULT
    * - C2
      - A power-up or range bench that takes its final value from the end of its own record
        reads 0 mV when the output is stuck at a rail.
      - hides a failure of settle_powerup and settle_range
      - The final value comes from a copy of the channel held in the same range, code and
-       inputs by static controls, read at its operating point.
-     - powerup, range and overload benches in CI; the measurement is tested with a railed
-       record in the pytest cases
-     - Already handled: powerup and range read under 0.002 mV against their held-copy finals at every corner (CI run of commit e8fa3ef).
+       inputs by static controls, read at its operating point. Under mismatch a held copy is
+       another die, so the recover bench also prints the error against the same record just
+       before the pulse, reached with the lamp ramped from zero, and the mismatch runs use
+       that figure.
+     - powerup, range, overload and recover benches in CI; the measurement is tested with a
+       railed record in the pytest cases
+     - Met: every settle figure is under 0.01 mV against its held copy at every corner (CI).
    * - C3
      - Trim and model rows judged before the core is extracted would look met on a
        schematic that the layout can still move.
      - would sign off zt_trimmed and the model rows early
-     - zt_trimmed_hi and zt_trimmed_lo stay in signoff/pending until they are run on the
-       extracted fbcore. The model is not built yet and its rows are pending.
-     - signoff/pending
-     - Not built yet: the fbcore layout does not exist, and the rows stand in signoff/pending.
+     - The core is drawn, and the channel's configuration simulates its extraction in every
+       bench, the trim bench included.
+     - trim bench in CI
+     - Met for zt_trimmed_hi and zt_trimmed_lo (R4). The model is not built yet and its rows
+       stand in signoff/pending.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 16 16
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - F1
+     - Hi range, 100 pA for 100 ms, then 5 pA or nothing. With a 10 GOhm shunt COL was 558
+       to 604 mV from its final value 100 ms after the pulse, and the lo range stayed railed
+       with 400 pA, then 100 pA, at tt and ss_cold.
+     - major
+     - A clamp of two long nfets between OUT and IN (doc/notes/overload-clamp.md) keeps the
+       loop closed through an overload, so IN holds VCM and OUT returns at the loop's own
+       speed. Six elements a network give the chain the saturation current that the
+       recovery needs on a weak die (K1).
+     - recover bench in CI, rows recover_hi and recover_lo (both signs, shunts 1, 10 and
+       100 GOhm, lamp after the pulse at zero or in range, every corner); ``make
+       review-recover`` (40 samples at ss_cold); the lo case of 400 pA then 100 pA with
+       10 GOhm at ss_cold
+     - F1_RESULT
+   * - F2
+     - The hi range left 10 % of its slope at -0.14 V of OUT at ss_cold, and the signed
+       compression figure passed an expansion of any size.
+     - minor
+     - Two-sided rows linearity_hi and linearity_lo (largest of the losses at +100 mV and
+       -100 mV from settled plateaus). Six elements a network halve the voltage across each.
+     - lin bench in CI; ``make review-swing`` (dc swing, 40 samples at ss_cold)
+     - F2_RESULT
+   * - F3
+     - The overload bench's operating point converged only through ngspice's transient
+       fallback.
+     - minor
+     - The operating point holds IN and OUT at VCM (.ic); chanctl's outputs are all low
+       there, so no range closes the loop, and the reset closes it from t = 0.
+     - overload bench in CI
+     - Met: no fallback at any corner or shunt; the figures did not move.
+   * - W1
+     - A recovery case with the lamp at zero afterwards lets IN discharge, so the railed state
+       that holds itself with an in-range lamp would go untested.
+     - would hide F1
+     - The lamp after the pulse is an axis of the recover rows: zero, or 5 pA (hi) and 100 pA
+       (lo) of the pulse's sign.
+     - recover rows in CI
+     - See F1.
+   * - W2
+     - Once the core is drawn, a fault patch on ip/replica.sp changes nothing that is
+       simulated.
+     - the fault check would fail
+     - The circuit fault is a swapped OTA input pair (tests/faults/ota_input_pair_swapped.patch,
+       caught by zt_held_hi). The layout fault puts a DAC leg on the wrong line
+       (tests/faults/fbcore_leg4_on_leg3.patch, caught by LVS in signoff/fbcore.toml).
+     - faults check of both configurations in CI
+     - FAULT_RESULT
+   * - W3
+     - The well junctions are no kit devices, so LVS refuses them in a drawn cell, and Magic
+       extracts no junction current.
+     - LVS would fail
+     - Every floating well is a port of fbcore, and fbcore_wells adds the junctions one level
+       up. Magic extracts the wells' capacitance, so those diodes carry current only.
+     - LVS of signoff/fbcore.toml in CI
+     - Met: LVS matches.
+   * - W4
+     - VF and VFS joined inside fbcore would leave the servo loop closed on the extracted core.
+     - pm_replica judged on the schematic
+     - VF and VFS are separate ports, joined in ip/channel.sp.
+     - replica bench in CI
+     - Met on the extracted core (R2).
+   * - W5
+     - A model without the column buffer misses the transistors by about 19 %.
+     - would break model_hi and model_lo
+     - The buffer goes into the model and its fitted block simulations.
+     - model bench
+     - Not built yet: the model stands in signoff/pending.
+
+Review of the overload clamp
+----------------------------
+
+The clamp plan was reviewed before it went into the core's layout, by a reviewer who had only
+the specification, the plan and the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 16 16
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - K1
+     - Lo range, 1 nA then 100 pA at ss_cold. Four elements saturate at 123 pA, so the 23 pA
+       left to discharge the elements takes 20 ms with one half 10 % weak, and a half 19 %
+       weak never recovers.
+     - likely breaks recover_lo over mismatch
+     - Six elements a network (doc/notes/six-elements.md): the chain saturates at 1.5 times
+       the current for the same resistance.
+     - recover rows in CI; ``make review-recover``
+     - See F1.
+   * - K2
+     - The clamp's extremes lie at other corners than its table gave, and its conduction at
+       1 nA needs OUT at VCM + 0.63 V at ss_cold.
+     - thin margin
+     - No change. The clamp's leakage and conduction are run at every crossing.
+     - ``make review-crossings`` (clamp_iv)
+     - Met with thin margin on the upward side. The leakage at 100 mV is at most 39 fA (ff at 70 C, against 50 fA, 0.5 % of the hi full scale). At ss_cold the up device carries 1 nA at VCM + 0.63 V, that is OUT = 1.43 V, where the OTA's gain has fallen 10 dB (swing_top_v 1.432 V); the recover rows with an upward pulse are met there all the same.
+   * - K3
+     - While the clamp carries an overload in the hi range, its conductance turns the loop
+       into one with 23 to 34 deg of margin at 10 to 15 kHz.
+     - cosmetic
+     - No change: the ringing decays in under 0.1 ms, and the recover rows judge what follows.
+     - recover rows in CI
+     - See F1.
+   * - K4
+     - The up device's gate capacitance between OUT and IN moves with millivolts of offset
+       and can move the hi bandwidth by -14 % to +4 %.
+     - cosmetic
+     - No change: the bandwidth rows are judged with the clamp in place.
+     - ac bench in CI and at every crossing
+     - Met (R5).
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 16 16
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - L1
+     - The first drawing of the six-element core ran OUT beside far chain nodes. The hi
+       network's effective Cf was 42.9 fF instead of about 15 fF, and bw_hi fell to 293 Hz.
+     - breaks bw_hi
+     - Each network is drawn as a bank in chain order with vss shields between its columns;
+       OUT reaches only the first element (doc/notes/out-coupling.md). The banks keep their
+       chain order rather than an interleaved common-centroid array, because a series ladder
+       averages a linear gradient out to first order, and dummy units close every bank.
+     - ``make review-r5``; ac in CI
+     - See R5.
+   * - L2
+     - Magic's extraction, one device a drawn unit, ran five times slower than the schematic.
+     - breaks the 30-minute aim
+     - The extraction's parallel units are merged for simulation (doc/notes/extraction-speed.md),
+       and the trim search measures only the codes that its bisection asks for.
+     - every bench in CI
+     - Met: ac and noise agree with the unmerged extraction to five digits at tt.
+   * - X1
+     - Each block's shortest bench at the crossings of supply, temperature, process and
+       passives (ss 0 C 1.62 V, ff 70 C 1.62 V, ss 70 C, ff 0 C 1.98 V, sf, fs, and both
+       passive corners against the transistors).
+     - (corner closure)
+     - None needed.
+     - ``make review-crossings``
+     - Met: every bound of every block is met at every crossing, and no run failed (zt_held 0.95 to 1.05, bw 827 to 1623 Hz, pm 86.6 to 89.8 deg, trim DAC deviation 0.04 %, clamp leakage 39 fA at most). The OTA alone, loaded by the core and the buffer and closed at unity gain, has 2.5 to 69 deg of margin (2.5 deg at ss 70 C and ff 70 C with passives high); it is never used so, because the channel's feedback fraction is at most Cf / Ctot, and the loop bench shows 87.9 deg or more.
