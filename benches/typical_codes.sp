@@ -1,2 +1,2 @@
 * Written by aegpyro.trimbench --typical; do not edit.
-.param code_hi=15 code_lo=13
+.param code_hi=13 code_lo=13

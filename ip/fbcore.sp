@@ -10,7 +10,7 @@ xdac iref code0 code1 code2 code3 code4 boost idac vbp vdd vss trimdac
 xrep vcm idac vf vfs rg vbp vdd vss replica
 
 * NETWORKS
-* two MIM units a half, w x l of 7 x 13 um (hi) and 24 x 25 um (lo); the layout script reads them from here
-xhi in out sel_hi vf mh1 mh2 mh3 mh4 mh5 mh6 gh1 gh2 gh3 gh4 gh5 gh6 vdd vss fbnet units=1 mw=7 ml=13
-xlo in out sel_lo vf ml1 ml2 ml3 ml4 ml5 ml6 gl1 gl2 gl3 gl4 gl5 gl6 vdd vss fbnet units=10 mw=24 ml=25
+* four MIM units an element, w x l of 5 x 5 um (hi) and 12 x 12.5 um (lo); the layout script reads them from here
+xhi in out sel_hi vf mh1 mh2 mh3 mh4 mh5 mh6 gh1 gh2 gh3 gh4 gh5 gh6 vdd vss fbnet units=1 mw=5 ml=5
+xlo in out sel_lo vf ml1 ml2 ml3 ml4 ml5 ml6 gl1 gl2 gl3 gl4 gl5 gl6 vdd vss fbnet units=10 mw=12 ml=12.5
 .ends fbcore

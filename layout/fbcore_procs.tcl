@@ -303,8 +303,8 @@ proc fb::capgap {rows} { return [expr {max(4.8, 1.1 * $rows + 0.7)}] }
 # FEEDBACK BANKS
 # One network in chain order, element 1 (at out) on the left and the range switch on the
 # right. Column i holds element i: its transistor next to the channel ch, a bank channel of
-# five tracks beyond it, then four MIM units of one cell from the transistor outward in the
-# order a, b, b, a of the element's joints, so both halves share one centroid. A joint takes t0
+# five tracks beyond it, then the element's four MIM units of one cell in a column, each from
+# joint a (bottom plate) to joint b (top plate). A joint takes t0
 # or t1 by the parity of its place in the chain, so over any column the tracks carry the two
 # joints of that element only. A vss shield on metal3 and metal4 stands between columns and
 # at both ends, and the first one goes on to the channel's shield track vsskey. A dummy
@@ -370,14 +370,18 @@ proc fb::bank {range x0 ch ych dir element switch unit vsskey} {
         fb::stub $ch g$range$i [fb::gate_x $inst 0] $gy
 
         # UNITS
-        # The top plates meet on metal4 at the capacitor's centre line, which comes down to the
-        # bank channel and on to the channel. The b units meet on the generator's bottom-plate
-        # strip over their gap, at its width: a step of a few nm off a wide plate is a notch.
+        # All four units span the element, top plates on joint b and bottom plates on joint a.
+        # The top plates meet on metal4 at the capacitor's centre line, which comes down to b's
+        # track. The inner two units meet on the generator's bottom-plate strip over their gap,
+        # at its width: a step of a few nm off a wide plate is a notch. The well net m rises
+        # from its track to the channel on the same line.
         foreach y [lrange $rows 0 3] { fb::place $unit [expr {$xc - $ux}] [expr {$y - $uy}] }
         lassign $rows y1 y2 y3 y4
         set xm [expr {$xc - $pw / 2.0 + 0.2 + [fb::info $unit w] / 2.0}]
-        fb::vwire m4 0.52 $xm $y4 [dict get $tracks m]
-        fb::pad $m $xm [dict get $tracks m]
+        fb::vwire m4 0.52 $xm $y4 [dict get $tracks $tb]
+        fb::pad $b $xm [dict get $tracks $tb]
+        dict lappend segments [list $tb $b] $xm
+        fb::via via2 $xm [dict get $tracks m]
         dict lappend segments [list m $m] $xm
         fb::riser $m $xm [dict get $tracks m] $ch
         fb::vwire m4 0.48 [expr {$xc + $pw / 2.0 - 0.26}] $y2 $y3
@@ -399,13 +403,13 @@ proc fb::bank {range x0 ch ych dir element switch unit vsskey} {
         }
         fb::vwire m4 0.5 $xa $ya1 $ya4
 
-        # joint b along the near unit's contact side into the second unit
+        # joint a again along the near unit's contact side into the second unit
         set xf [expr {$xc + $pw / 2.0 + 0.65}]
         set yj [expr {$y2 - $dir * ($uh / 2.0 - 0.3)}]
-        fb::riser $b $xf [dict get $tracks $tb] $yj
+        fb::riser $a $xf [dict get $tracks $ta] $yj
         fb::hwire m3 0.4 [expr {$xc + $pw / 2.0 - 0.4}] $xf $yj
-        fb::via via2 $xf [dict get $tracks $tb]
-        dict lappend segments [list $tb $b] $xf
+        fb::via via2 $xf [dict get $tracks $ta]
+        dict lappend segments [list $ta $a] $xf
 
         lappend shields [expr {$xf + 0.7}]
     }
