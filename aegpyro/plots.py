@@ -38,7 +38,7 @@ def transimpedance(out):
     axis.set_ylim(1e-2, 2)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("|Zt| / nominal")
-    axis.set_title("Transimpedance, typical codes, tt, schematic")
+    axis.set_title("Transimpedance, typical codes, tt, extracted core")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -53,7 +53,7 @@ def chop(out):
     lower.plot(data["time"], data["col"])
     lower.set_ylabel("COL (V)")
     lower.set_xlabel("time (s)")
-    upper.set_title("Chopped detector current, hi then lo, tt, schematic")
+    upper.set_title("Chopped detector current, hi then lo, tt, extracted core")
     for axis in (upper, lower):
         axis.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -31,7 +31,7 @@ Review of the plan
        from reset until 256 clocks after release. RST_N is released after VDD settles.
      - powerup bench in CI; ``make review-r1`` (tt, ss_cold, ff_hot; VCM present, VCM
        ramping, IN 50 mV above and below VCM)
-     - Met. In all twelve cases the output error at 20 ms is under 0.0004 mV, and IN comes within 1 mV of its operating point 0.08 to 0.12 ms after the supply ramp, because the clamp pulls IN towards OUT while VDD is low and the loop takes over as it rises. The offsets apply to the first power-up only.
+     - Met on the extracted core (doc/review/powerup.txt). In all twelve cases the output error at 20 ms is under 0.0004 mV, and IN comes within 1 mV of its operating point 0.078 to 0.114 ms after the supply ramp, because the clamp pulls IN towards OUT while VDD is low and the loop takes over as it rises. The offsets apply to the first power-up only.
    * - R2
      - The follower current had no design value, so a mirror that cancelled it at the
        replica node starved the replica or latched it.
@@ -65,11 +65,12 @@ Review of the plan
    * - R5
      - The hi bandwidth was budgeted as a single pole and without the chain's parasitics.
      - breaks bw_hi at ff_hot
-     - MIM units sized on the extracted core for about 1 kHz, bottom plates on the joints,
-       each network drawn in chain order with shields, bandwidth taken from the full response.
+     - Four MIM units across each element, sized on the extracted core so that the hi range
+       neither peaks nor falls below 500 Hz at ss_cold; each network drawn in chain order with
+       shields; bandwidth taken from the full response.
      - ``make review-r5`` (effective Cf and R of each network); ac and loop in CI at every
        corner
-     - Met. Effective Cf 10.8 to 16.7 fF (hi) and 123 to 166 fF (lo) over tt, ss_cold and ff_hot; at the crossings bw_hi spans 921 to 1623 Hz and bw_lo 827 to 1279 Hz, and pm_hi and pm_lo 87.9 to 89.8 deg.
+     - Met. Effective Cf 21.3 to 31.2 fF (hi) and 151 to 202 fF (lo) over tt, ss_cold and ff_hot (``make review-r5``, extracted core); at the crossings bw_hi spans 525 to 882 Hz and bw_lo 665 to 988 Hz, and pm_hi and pm_lo 88.8 to 94.9 deg (``make review-crossings``).
    * - R6
      - A free-running clock in the long transients would overrun the CI budget.
      - breaks the 30-minute aim
@@ -288,6 +289,15 @@ Found while building
        and the trim search measures only the codes that its bisection asks for.
      - every bench in CI
      - Met: ac and noise agree with the unmerged extraction to five digits at tt.
+   * - L3
+     - With two MIM units across each half, the bottom plates put 25 fF to the substrate on
+       every hi joint. The extracted hi transimpedance at tt was 0.944 at 5 Hz, 0.989 at
+       100 Hz and 1.11 at 500 Hz, so the chop gain at the typical code was 0.937.
+     - breaks chop_typical_hi
+     - The four units of an element span the whole element, a quarter of the area for the
+       same capacitance (doc/notes/hi-peaking.md); typical codes 13 and 13.
+     - ac and chop benches in CI
+     - PEAK_RESULT
    * - X1
      - Each block's shortest bench at the crossings of supply, temperature, process and
        passives (ss 0 C 1.62 V, ff 70 C 1.62 V, ss 70 C, ff 0 C 1.98 V, sf, fs, and both
@@ -295,4 +305,4 @@ Found while building
      - (corner closure)
      - None needed.
      - ``make review-crossings``
-     - Met: every bound of every block is met at every crossing, and no run failed (zt_held 0.95 to 1.05, bw 827 to 1623 Hz, pm 86.6 to 89.8 deg, trim DAC deviation 0.04 %, clamp leakage 39 fA at most). The OTA alone, loaded by the core and the buffer and closed at unity gain, has 2.5 to 69 deg of margin (2.5 deg at ss 70 C and ff 70 C with passives high); it is never used so, because the channel's feedback fraction is at most Cf / Ctot, and the loop bench shows 87.9 deg or more.
+     - Met on the extracted core (``make review-crossings``, doc/review/crossings.txt): every bound of every block is met at every crossing, and no run failed. Zt at 100 Hz at the typical codes 0.964 to 1.065 (hi) and 0.952 to 1.041 (lo), bw_hi 525 to 882 Hz (least at ss_cold), bw_lo 665 to 988 Hz, pm_hi and pm_lo 88.8 to 94.9 deg, pm_replica 86.7 to 89.4 deg, trim DAC deviation 0.04 % at most, clamp leakage 39 fA at most. The OTA alone, loaded by the core and the buffer and closed at unity gain, has -5.9 to 78.5 deg of margin, negative at ss 70 C and at ff 70 C with the passives high; it is never used so, because the channel's feedback fraction is at most Cf / Ctot, and the loop bench shows 88.8 deg or more at every crossing.

@@ -1,7 +1,7 @@
 .subckt replica vcm idac vf vfs rg vbp vdd vss
 
 * REPLICA HALF
-* m_units = 30 hi units, so the nominal die trims near code 15 (hi) and 13 (lo) and the span keeps
+* m_units = 30 hi units, so the nominal die trims near code 13 in both ranges and the span keeps
 * room above for the slow tail of the hi chain; source and well at vcm, drain takes idac alone
 xr idac rg vcm vcm sky130_fd_pr__pfet_01v8 w=1 l=1 m=30 mult=30 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

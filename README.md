@@ -7,8 +7,8 @@ aegpyrochannel is a two-range pyroelectric readout channel on SKY130 for an indu
  IREF -> ibias --itrim--> trimdac --Idac--> replica --VF (follower sinks)-------+ |
             | vbn          ^ code, boost      | VCM                             v |
             |              |                                                     |
- IN --------+------ sw_hi -- fbnet hi: 6 prcells, two MIM units a half --------+ |
- (detector) +------ sw_lo -- fbnet lo: 6 prcells, two MIM units a half --------+ |
+ IN --------+------ sw_hi -- fbnet hi: 6 prcells, four MIM units an element ----+ |
+ (detector) +------ sw_lo -- fbnet lo: 6 prcells, four MIM units an element ----+ |
             +-------------------------------------------------------------------|-+
             +------ clamp: two long nfets, conduct beyond about 0.45 V ---------+
  VCM --> ota (+)     IN --> ota (-)      ota out = OUT <------------------------+
@@ -26,7 +26,7 @@ A negative compression is an expansion; the linearity rows take the larger loss 
 
 ![feedback core layout](doc/fbcore_layout.png)
 
-The feedback core is LAYOUT_SIZE. Each network is a bank of six columns in chain order from OUT (left) to the range switch, with the lo bank on top and the hi bank at the right. The trim DAC's unit array is at the bottom left and the replica beside it.
+The feedback core is 225.0 x 239.3 um, 53,859 um2 (figure fbcore.area_um2 of `signoff run signoff/fbcore.toml`, drawn layout). Each network is a bank of six columns in chain order from OUT (left) to the range switch, with the lo bank on top and the hi bank at the right. The trim DAC's unit array is at the bottom left and the replica beside it.
 
 ![transimpedance](doc/zt_tt.png)
 

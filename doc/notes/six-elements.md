@@ -4,4 +4,4 @@ Cause: a network of N elements saturates at 2 N Ut / Rf, set by its weakest half
 
 Fix: six elements in each network, so the chain saturates at 1.5 times the current for the same resistance. The replica went from 49 to 33 units to keep the element current right, and each half got two MIM units. The same scratch run with six elements settled all 8 samples to within 3.3 mV. Linearity improved as well: the two-sided figure of the lin bench is 2.6 % at tt and 6.5 % at ss_cold (CI corners, extracted core), where four elements gave 6.9 % at tt.
 
-The price is area. The lo network's 24 MIM units of 24 x 25 um take most of the core's 59,700 um2.
+The price is area. The lo network's 24 MIM units of 24 x 25 um took most of the core's 59,700 um2 while they sat across the halves; across whole elements they take a quarter of that area (doc/notes/hi-peaking.md).
