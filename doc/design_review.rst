@@ -57,11 +57,11 @@ Review of the plan
    * - R4
      - The trim span was off centre and the mismatch larger than budgeted.
      - breaks zt_trimmed_hi
-     - The replica has 33 units for six elements a network. The replica follower and sink
+     - The replica has 30 units for six elements a network. The replica follower and sink
        are eight units each, because their mismatch moves every element at once. Base of 24
        LSB, so the step is at most 4 %.
      - trim bench, 40 samples, in CI (``make review-r4`` records the same run)
-     - Met on the extracted core. Over the 40 samples the codes span 6 to 28 (hi) and 6 to 23 (lo), none at 0 or 31. The error before trim at code 16 spans -25.7 % to +34.5 % (hi, sigma 12.0 %) and -26.5 % to +18.3 % (lo, sigma 10.1 %). After trim the worst error at 0, 27 and 70 C is 3.6 % (hi) and 3.2 % (lo). The nominal die trims to codes 15 and 13 (doc/notes/trim-centre.md).
+     - Met on the extracted core (trim bench, 40 samples, CI run of commit fb457a9). The codes span 4 to 20 (hi) and 6 to 19 (lo), none at the end of the span. The error before trim at code 16 spans -30.6 % to +10.5 % (hi, sigma 9.8 %) and -25.5 % to +7.8 % (lo, sigma 8.6 %). After trim the worst error at 0, 27 and 70 C is 3.42 % (hi) and 2.55 % (lo). The nominal die trims to codes 13 and 13 (doc/notes/trim-centre.md). doc/review/trim.txt holds the same run on the earlier core of commit 1515b1d; ``make review-r4`` was not rerun on this core.
    * - R5
      - The hi bandwidth was budgeted as a single pole and without the chain's parasitics.
      - breaks bw_hi at ff_hot
@@ -108,7 +108,7 @@ Cases of the second review
      - chanctl holds boost for 512 clocks after the lo switch closes on a change to lo. The
        overload clamp now also keeps IN at VCM while hi is railed.
      - overload bench in CI, row range_overload_to_lo, shunt 1 and 10 GOhm
-     - C1_RESULT
+     - Met at every corner on the extracted core: range_overload_to_lo at most 0.012 mV (ss_cold, 10 GOhm), CI run of commit fb457a9.
    * - C2
      - A power-up or range bench that takes its final value from the end of its own record
        reads 0 mV when the output is stuck at a rail.
@@ -157,7 +157,7 @@ Review of the first cut
        100 GOhm, lamp after the pulse at zero or in range, every corner); ``make
        review-recover`` (40 samples at ss_cold); the lo case of 400 pA then 100 pA with
        10 GOhm at ss_cold
-     - F1_RESULT
+     - Met at every corner on the extracted core: recover_hi at most 0.0008 mV and recover_lo at most 0.0009 mV over the 36 cases at tt, ss_cold and ff_hot (CI run of commit fb457a9). Over 40 samples at ss_cold, 10 GOhm, positive pulse, in-range lamp after it (``make review-recover``, doc/review/recover.txt), every sample is within 0.47 mV (hi) and 0.0046 mV (lo) of its value before the pulse. In the same run on the earlier core of commit 1515b1d one sample, a die whose lo chain was about 37 % slow at the untrimmed typical code, was still 55.5 mV off after 20 ms and reached 5 mV after about 27 ms; at the lo code that trims it (27) it was within 0.0018 mV (doc/notes/recovery-slow-die.md). That miss stays listed: the recover rows run every die at the typical codes, and no run shows that such a die, untrimmed, now recovers in time. The lo case of 400 pA then 100 pA with 10 GOhm at ss_cold is 0.00056 mV from its held copy 20 ms after the pulse (``signoff sim signoff/aegpyrochannel.toml recover --corner ss_cold --at pulse=40p --at shunt=10g --at after=1 --at sign=1``, extracted core), so lo-overload-latch has left signoff/pending.
    * - F2
      - The hi range left 10 % of its slope at -0.14 V of OUT at ss_cold, and the signed
        compression figure passed an expansion of any size.
@@ -165,7 +165,7 @@ Review of the first cut
      - Two-sided rows linearity_hi and linearity_lo (largest of the losses at +100 mV and
        -100 mV from settled plateaus). Six elements a network halve the voltage across each.
      - lin bench in CI; ``make review-swing`` (dc swing, 40 samples at ss_cold)
-     - F2_RESULT
+     - Met at every corner on the extracted core (CI run of commit fb457a9): linearity_hi 2.53 / 7.19 / 3.27 % and linearity_lo 2.47 / 6.69 / 3.01 % at tt / ss_cold / ff_hot; the stretch rows compression_hi and compression_lo lie between -2.6 % and +1.3 %. Over 40 samples at ss_cold (``make review-swing``, doc/review/swing.txt, run on the earlier core of commit 1515b1d, typical hi code 15; the dc sweep does not see the capacitors that moved since, and was not rerun): OUT offset -11.3 to +8.9 mV (hi) and -1.8 to +1.5 mV (lo); the slope anywhere within +-100 mV of OUT stays within 18.1 % (hi) and 14.1 % (lo) of its value at the operating point; one sample lost the lo loop going down at 3.59 nA, 36 times the lo full scale.
    * - F3
      - The overload bench's operating point converged only through ngspice's transient
        fallback.
@@ -190,7 +190,7 @@ Review of the first cut
        caught by zt_held_hi). The layout fault puts a DAC leg on the wrong line
        (tests/faults/fbcore_leg4_on_leg3.patch, caught by LVS in signoff/fbcore.toml).
      - faults check of both configurations in CI
-     - FAULT_RESULT
+     - Met: both faults are caught in the CI run of commit fb457a9. The swapped pair puts zt_held_hi at 1.5e-8 to 5.6e-8 of 10 GOhm; the misplaced leg fails LVS (55 nfet_01v8 in the layout against 56 in the schematic).
    * - W3
      - The well junctions are no kit devices, so LVS refuses them in a drawn cell, and Magic
        extracts no junction current.
@@ -297,7 +297,7 @@ Found while building
      - The four units of an element span the whole element, a quarter of the area for the
        same capacitance (doc/notes/hi-peaking.md); typical codes 13 and 13.
      - ac and chop benches in CI
-     - PEAK_RESULT
+     - Met on the extracted core (CI run of commit fb457a9): chop_typical_hi 0.987 and chop_typical_lo 0.987 at tt; chop_hi and chop_lo 0.946 to 1.036 over the corners. The hi transimpedance peaks 2.1 % at 200 Hz at tt, 4.9 % at ff_hot and 0.7 % at ss_cold (ac bench).
    * - X1
      - Each block's shortest bench at the crossings of supply, temperature, process and
        passives (ss 0 C 1.62 V, ff 70 C 1.62 V, ss 70 C, ff 0 C 1.98 V, sf, fs, and both

@@ -18,9 +18,42 @@ aegpyrochannel is a two-range pyroelectric readout channel on SKY130 for an indu
 
 ## Results
 
-RESULTS_INTRO
+Every figure below comes from the CI run of commit fb457a9 (`.ci/run` on a clean clone, `signoff run signoff/aegpyrochannel.toml`, each bench's log under build/signoff/aegpyrochannel/spec), with the feedback core simulated from its Magic extraction and the OTA, bias, column buffer, clamp and logic cells from their schematics. Each corner column holds that corner's worst case where a row has several (shunts, signs, lamp levels). The last line of that run is SIGNOFF OPEN: everything that failed is in signoff/pending, which holds only parts not built yet (the model, chanctl's bench and flow, the datasheet). signoff/fbcore.toml on the drawn core gives SIGNOFF PASS: no DRC violation in either deck, LVS matches (142 devices, 41 ports), and its own row, the hi network's Zt at 100 Hz at the typical code, is 1.14 to 1.28 of 10 GOhm over the corners (0.6 to 1.6).
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| chop_typical_hi, gain at 5 Hz, typical code | 0.95 to 1.05 | 0.987 | | | met |
+| chop_typical_lo | 0.95 to 1.05 | 0.987 | | | met |
+| chop_hi, gain at 5 Hz | 0.6 to 1.6 | 0.987 | 1.036 | 0.946 | met |
+| chop_lo | 0.6 to 1.6 | 0.987 | 1.036 | 0.951 | met |
+| zt_held_hi, Zt(100 Hz) / 10 GOhm | 0.6 to 1.6 | 1.008 | 1.051 | 0.969 | met |
+| zt_held_lo, Zt(100 Hz) / 1 GOhm | 0.6 to 1.6 | 0.991 | 1.035 | 0.955 | met |
+| zt_trimmed_hi, 40 samples, 0/27/70 C | at most 10 % | 3.42 % worst | | | met |
+| zt_trimmed_lo | at most 10 % | 2.55 % worst | | | met |
+| error before trim at code 16 (reported), 40 samples | | sigma 9.8 % (hi), 8.6 % (lo) | | | |
+| bw_hi | 500 to 3000 Hz | 668 Hz | 525 Hz | 933 Hz | met |
+| bw_lo | 500 to 3000 Hz | 815 Hz | 674 Hz | 957 Hz | met |
+| pm_hi | at least 50 deg | 94.5 | 94.2 | 94.5 | met |
+| pm_lo | at least 50 deg | 90.6 | 89.1 | 90.0 | met |
+| pm_replica | at least 50 deg | 87.6 | 88.3 | 86.7 | met |
+| noise_hi, 1 Hz to 1 kHz | at most 300 fA rms | 166.9 | 160.9 | 176.4 | met (stretch 200 met) |
+| settle_powerup_hi | at most 5 mV | 0.00006 | 0.00008 | 0.00009 | met |
+| settle_powerup_lo | at most 5 mV | 0.00013 | 0.00001 | 0.00029 | met |
+| settle_range_to_hi | at most 5 mV | 0.00015 | 0.00007 | 0.00005 | met |
+| settle_range_to_lo | at most 5 mV | 0.0018 | 0.0025 | 0.0012 | met |
+| range_overload_to_lo (own row), shunt 1 and 10 GOhm | at most 5 mV | 0.0064 | 0.0116 | 0.0044 | met |
+| recover_hi (own row), 100 pA for 100 ms, 20 ms after, 12 cases | at most 5 mV | 0.0006 | 0.0007 | 0.0008 | met |
+| recover_lo (own row), 1 nA for 100 ms, 20 ms after, 12 cases | at most 5 mV | 0.0004 | 0.0007 | 0.0009 | met |
+| linearity_hi (own row), largest loss at +-100 mV against +-10 mV | at most 10 % | 2.53 % | 7.19 % | 3.27 % | met |
+| linearity_lo (own row) | at most 10 % | 2.47 % | 6.69 % | 3.01 % | met |
+| compression_hi_stretch, signed | at most 10 % | 0.05 % | -2.55 % | 1.32 % | met (stretch) |
+| compression_lo_stretch, signed | at most 10 % | 0.07 % | -2.36 % | 1.07 % | met (stretch) |
+| idd | at most 65 uA | 21.6 uA | | | met |
+| model_hi, model_lo | at most 5 % | | | | not built, pending |
+| logic_bench, logic_reset | 0 | | | | not built, pending |
+| flow_route, flow_setup, flow_hold | 0, at least 0 ns | | | | not built, pending |
+
+Faults: the swapped OTA input pair is caught by zt_held_hi, and the misplaced trim DAC leg of the layout by LVS (same run). The CI run took 45.8 minutes, against an aim of 30; the 36 runs of the recover rows take most of it.
 
 A negative compression is an expansion; the linearity rows take the larger loss of the two swings, so neither sign can hide. The settling and recovery errors are against the operating point of the same channel held in the destination state, so a railed output cannot read as settled.
 
@@ -73,7 +106,7 @@ The project needs the `signoff` command of this machine. Its last line alone dec
 | layout/ | fbcore.tcl, the Magic script that draws the feedback core from the kit's device generators |
 | rtl/ | chanctl.sv and its co-simulation wrapper |
 | benches/ | ngspice testbenches, the detector fixture, the typical trim codes, review decks |
-| aegpyro/ | measurement, trim search, the extraction's merge, the review runner (Python, numpy and scipy) |
+| aegpyro/ | measurement, trim search, the extraction's merge, the review runner (Python, numpy and scipy); the plots (matplotlib, not needed by CI) |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | pytest cases, their inputs in tests/cases, the planted faults |
 | doc/ | design review, design notes, committed review results, plots |
