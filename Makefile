@@ -6,9 +6,9 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/aegpyrochannel.toml
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := chanctl_cosim
-BENCHES  := ac loop noise replica idd chop powerup range overload lin recover swing
+BENCHES  := ac loop noise replica model idd chop powerup range overload lin recover swing
 
-.PHONY: rtl cosim test check tt signoff review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings review-recover review-swing layout layout-png extract clean
+.PHONY: rtl cosim model model-sweep flow test check tt signoff datasheet record review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings review-recover review-swing layout layout-png extract clean
 .DELETE_ON_ERROR:
 
 # RTL
@@ -16,6 +16,19 @@ rtl: $(BUILD)/chanctl.vvp
 
 $(BUILD)/chanctl.vvp: $(RTL) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s $(COSIM) -o $@ $(RTL)
+
+# CHANNEL MODEL
+OPENVAF ?= openvaf
+
+model: $(BUILD)/model/aegpyrochannel.osdi
+
+$(BUILD)/model/aegpyrochannel.osdi: model/aegpyrochannel.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
+# STANDARD-CELL FLOW
+flow:
+	flow/run
 
 # PLAIN NGSPICE COPY
 # The sign-off tool writes the project root for $$ROOT itself. ngspice lowers
@@ -30,7 +43,7 @@ $(BUILD)/chanctl.sp: ip/chanctl.sp | $(BUILD)
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl extract
+signoff: rtl extract model
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config; done
@@ -39,12 +52,33 @@ check: test signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 # WHOLE CHANNEL AT TT
-tt: rtl extract
+tt: rtl extract model
 	@set -e; for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > $(BUILD)/tt_$$bench.log 2>&1 || { cat $(BUILD)/tt_$$bench.log; exit 1; }; \
 	  grep -v '^row ' $(BUILD)/tt_$$bench.log; done; \
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 > $(BUILD)/tt_trim.log 2>&1 || { cat $(BUILD)/tt_trim.log; exit 1; }; \
 	grep -v '^row ' $(BUILD)/tt_trim.log
+
+# DATASHEET CURVES
+# tt runs behind the datasheet's curves, two at a time, then the plots (needs matplotlib)
+datasheet: rtl extract model
+	@mkdir -p $(BUILD)/datasheet
+	@printf '%s\n' ac noise chop range 'recover --at shunt=10g --at sign=1 --at after=1' model | \
+	xargs -P 2 -I {} sh -c 'set -- {}; $(SIGNOFF) sim $(CONFIG) "$$@" --corner tt -j 1 --out $(BUILD)/datasheet/$$1 \
+	  > $(BUILD)/datasheet/$$1.log 2>&1 || { cat $(BUILD)/datasheet/$$1.log; exit 255; }'
+	@$(MAKE) --no-print-directory model-sweep
+	$(PYTHON) -m aegpyro.plots --runs $(BUILD)/datasheet
+
+# The two-second chopped-lamp record and the temperature sweep, both on the model.
+record: rtl extract model
+	@mkdir -p $(BUILD)/datasheet
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out $(BUILD)/datasheet/model | grep -v '^row '
+	@$(MAKE) --no-print-directory model-sweep
+	$(PYTHON) -m aegpyro.plots --runs $(BUILD)/datasheet record_tt.png temperature_tt.png
+
+model-sweep: model
+	@mkdir -p $(BUILD)/datasheet/model_sweep
+	ngspice -b benches/model_sweep.sp > $(BUILD)/datasheet/model_sweep/sweep.log 2>&1 || { cat $(BUILD)/datasheet/model_sweep/sweep.log; exit 1; }
 
 # DESIGN REVIEW RUNS
 review: review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings

@@ -322,3 +322,30 @@ def largest_deviation(values):
 def smallest(values):
     """(key, value) with the smallest value, from a dict or a sequence."""
     return min(_entries(values), key=lambda item: item[1])
+
+
+def periodic_settle_time(t, v, period, start, band):
+    """Time from start until v repeats itself one period later to within band, for good.
+
+    The record must reach at least two periods past start. A record whose last comparable
+    point is still outside the band has not settled, which is an error, not a figure.
+    """
+    t = _scale(t, "time")
+    v = _samples(t, v, "waveform")
+    if np.iscomplexobj(v):
+        raise MeasurementError("waveform must be real")
+    if not (period > 0 and band > 0):
+        raise MeasurementError(f"period {period} and band {band} must be positive")
+    _inside(t, start, "settling start")
+    last = t[-1] - period
+    if last < start + period:
+        raise MeasurementError(f"record ends {t[-1] - start:g} s after {start:g} s, less than two periods")
+    inner = (t >= start) & (t <= last)
+    times = np.concatenate(([start], t[inner]))
+    deviation = np.abs(np.interp(times + period, t, v) - np.interp(times, t, v))
+    outside = np.nonzero(deviation > band)[0]
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == times.size - 1:
+        raise MeasurementError(f"waveform still differs by {deviation[-1]:g} from one period to the next at the end")
+    return float(times[outside[-1] + 1] - start)

@@ -86,7 +86,7 @@ Review of the plan
        0.16 of the input gm.
      - noise bench in CI; ``make review-r7`` (each device's 1/f at the output, tt and
        ff_hot)
-     - Met. Of the 173 fA (tt) and 180 fA (ff_hot) of the review deck, the two OTA input devices and the two loads give 40 to 51 fA of 1/f each and every other device under 8 fA; the rest is the detector shunt.
+     - Met. Of the 173 fA (tt) and 180 fA (ff_hot) of the review deck, the two OTA input devices and the two loads give 40.7 to 52.0 fA of 1/f each and every other device under 8 fA; the rest is the detector shunt.
 
 Cases of the second review
 --------------------------

@@ -42,7 +42,8 @@ module chanctl (
   end
 
   // NEXT STATE
-  // The overlap states leave after two clocks (count 0, 1). The lo-range boost
+  // The overlap states leave after two clocks (count 0, 1), so every way into them
+  // clears the count, the end of the boost window too. The lo-range boost
   // window counts on from the overlap. After reset it ends at its 256th clock. After
   // a change to lo it runs 512 clocks, because a hi range railed by the lamp leaves
   // IN some 0.3 V high and the boosted lo chain needs about 12 ms to clear it.
@@ -63,7 +64,10 @@ module chanctl (
       TO_LO:
         if (count != 9'd0) state_next = BOOST;
       BOOST:
-        if (count == (recover ? 9'd511 : 9'd255)) state_next = range_sync ? TO_HI : LO;
+        if (count == (recover ? 9'd511 : 9'd255)) begin
+          state_next = range_sync ? TO_HI : LO;
+          count_next = 9'd0;
+        end
       default: begin
         state_next = BOOST;
         count_next = 9'd0;

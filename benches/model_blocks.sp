@@ -1,0 +1,156 @@
+* model: block simulations for the channel model's parameters, and the channel itself
+
+.param fit_hi={code_hi} fit_lo={code_lo}
+
+* FEEDBACK CORE, ONE COPY A RANGE
+* out driven, in held at vcm by a zero source that reads the network's current
+xsup_h vdd_h 0 supply
+xref_h vcm_h iref_h vdd_h 0 references
+xbias_h iref_h vbn_h itrim_h vdd_h 0 ibias
+vin_h in_h vcm_h 0
+vout_h out_h vcm_h dc 0 ac 1
+xctl_h sel_hi_h sel_lo_h c0_h c1_h c2_h c3_h c4_h b_h vdd_h 0 controls hi=1 code={fit_hi}
+xcore_h in_h out_h vcm_h itrim_h sel_hi_h sel_lo_h c0_h c1_h c2_h c3_h c4_h b_h vf_h vf_h rg_h
++ mh1_h mh2_h mh3_h mh4_h mh5_h mh6_h gh1_h gh2_h gh3_h gh4_h gh5_h gh6_h
++ ml1_h ml2_h ml3_h ml4_h ml5_h ml6_h gl1_h gl2_h gl3_h gl4_h gl5_h gl6_h vdd_h 0 fbcore
+xwells_h rg_h mh1_h mh2_h mh3_h mh4_h mh5_h mh6_h gh1_h gh2_h gh3_h gh4_h gh5_h gh6_h
++ ml1_h ml2_h ml3_h ml4_h ml5_h ml6_h gl1_h gl2_h gl3_h gl4_h gl5_h gl6_h vdd_h 0 fbcore_wells
+
+xsup_l vdd_l 0 supply
+xref_l vcm_l iref_l vdd_l 0 references
+xbias_l iref_l vbn_l itrim_l vdd_l 0 ibias
+vin_l in_l vcm_l 0
+vout_l out_l vcm_l dc 0 ac 1
+xctl_l sel_hi_l sel_lo_l c0_l c1_l c2_l c3_l c4_l b_l vdd_l 0 controls hi=0 code={fit_lo}
+xcore_l in_l out_l vcm_l itrim_l sel_hi_l sel_lo_l c0_l c1_l c2_l c3_l c4_l b_l vf_l vf_l rg_l
++ mh1_l mh2_l mh3_l mh4_l mh5_l mh6_l gh1_l gh2_l gh3_l gh4_l gh5_l gh6_l
++ ml1_l ml2_l ml3_l ml4_l ml5_l ml6_l gl1_l gl2_l gl3_l gl4_l gl5_l gl6_l vdd_l 0 fbcore
+xwells_l rg_l mh1_l mh2_l mh3_l mh4_l mh5_l mh6_l gh1_l gh2_l gh3_l gh4_l gh5_l gh6_l
++ ml1_l ml2_l ml3_l ml4_l ml5_l ml6_l gl1_l gl2_l gl3_l gl4_l gl5_l gl6_l vdd_l 0 fbcore_wells
+
+* AMPLIFIER, OPEN LOOP
+* 1 GH and 1 F close the loop at dc only, so out settles near vcm and vac alone drives inn
+xsup_o vdd_o 0 supply
+xref_o vcm_o iref_o vdd_o 0 references
+xbias_o iref_o vbn_o itrim_o vdd_o 0 ibias
+xota_o vcm_o inn_o out_o vbn_o vdd_o 0 ota
+lservo_o out_o inn_o 1g
+cservo_o inn_o vac_o 1
+vac_o vac_o 0 0 ac 1
+xbuf_o out_o col_o vdd_o vbn_o vdd_o 0 bufcol
+ccol_o col_o 0 2p
+cwout_o out_o 0 30f
+
+* QUIET REFERENCE
+* the held blocks below return their currents into this source, not into the bench's vcm
+vquiet quiet 0 {vcm}
+
+* AMPLIFIER INPUT
+* output held at vcm, so the input's own capacitance is read alone
+xota_c quiet inn_c out_c vbn_o vdd_o 0 ota
+vout_c out_c quiet 0
+vinn_c inn_c quiet 0 ac 1
+
+* COLUMN BUFFER
+* its input driven from vcm, loaded by the 2 pF column
+vbin_b out_b quiet dc 0 ac 1
+xbuf_b out_b col_b vdd_o vbn_o vdd_o 0 bufcol
+ccol_b col_b 0 2p
+
+* CLAMP
+* in held at vcm, out driven
+vin_k in_k quiet 0
+vout_k out_k quiet dc 0 ac 1
+xclamp_k in_k out_k quiet 0 clamp
+
+* CHANNEL, ONE COPY A RANGE
+xsup_th vdd_th 0 supply
+xref_th vcm_th iref_th vdd_th 0 references
+xdet_th in_th vcm_th detector
+idet_th vcm_th in_th dc 0 ac 1
+xctl_th sel_hi_th sel_lo_th c0_th c1_th c2_th c3_th c4_th b_th vdd_th 0 controls hi=1 code={code_hi}
+xchan_th in_th vcm_th iref_th col_th vdd_th sel_hi_th sel_lo_th c0_th c1_th c2_th c3_th c4_th b_th vdd_th 0 channel
+ccol_th col_th 0 2p
+
+xsup_tl vdd_tl 0 supply
+xref_tl vcm_tl iref_tl vdd_tl 0 references
+xdet_tl in_tl vcm_tl detector
+idet_tl vcm_tl in_tl dc 0 ac 1
+xctl_tl sel_hi_tl sel_lo_tl c0_tl c1_tl c2_tl c3_tl c4_tl b_tl vdd_tl 0 controls hi=0 code={code_lo}
+xchan_tl in_tl vcm_tl iref_tl col_tl vdd_tl sel_hi_tl sel_lo_tl c0_tl c1_tl c2_tl c3_tl c4_tl b_tl vdd_tl 0 channel
+ccol_tl col_tl 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+* OPERATING POINT
+op
+echo model_op
+print v(vcm_o) v(inn_o) v(out_o) v(out_b) v(col_b) v(iref_o) v(vdd_o)
+
+* FREQUENCY RESPONSE
+ac dec 10 0.1 100meg
+let y_hi = i(vin_h)
+let y_lo = i(vin_l)
+let a_ota = -v(out_o) / v(inn_o)
+let y_in = i(vinn_c)
+let g_buf = v(col_b)
+let y_clamp = i(vin_k)
+let zt_hi = v(col_th)
+let zt_lo = v(col_tl)
+wrdata model_ac.dat y_hi y_lo a_ota y_in g_buf y_clamp zt_hi zt_lo
+destroy all
+
+* BUFFER TRANSFER
+* col against out 20 mV either side of vcm
+alter vbin_b dc = -0.02
+op
+echo model_buffer_down
+print v(out_b) v(col_b)
+alter vbin_b dc = 0.02
+op
+echo model_buffer_up
+print v(out_b) v(col_b)
+alter vbin_b dc = 0
+destroy all
+
+* CLAMP CONDUCTION
+* the junction leakage at in is read with out at vcm and taken off by the fit
+foreach shift 0 -0.45 -0.55 0.55 0.65
+  alter vout_k dc = $shift
+  op
+  echo model_clamp $shift
+  print i(vin_k)
+  destroy all
+end
+alter vout_k dc = 0
+
+* NETWORKS AT A SECOND CODE
+alterparam fit_hi = ALT_HI
+alterparam fit_lo = ALT_LO
+reset
+ac lin 1 0.1 0.1
+let g_hi = real(i(vin_h))
+let g_lo = real(i(vin_l))
+echo model_alt_code
+print g_hi g_lo
+destroy all
+
+* NETWORKS AT THE ENDS OF THE TEMPERATURE RANGE
+alterparam fit_hi = FIT_HI
+alterparam fit_lo = FIT_LO
+reset
+foreach celsius 0 70
+  option temp=$celsius
+  ac lin 1 0.1 0.1
+  let g_hi = real(i(vin_h))
+  let g_lo = real(i(vin_l))
+  let iptat = @b.xref_h.bref[i]
+  echo model_temp $celsius
+  print g_hi g_lo iptat
+  destroy all
+end
+quit
+.endc

@@ -6,4 +6,4 @@ A scratch run on the schematic (not a bench) at ss_cold drove 400 pA, beyond the
 
 Cause: the chain has no headroom for its gates once OUT falls below about V_SG of a half, 0.6 V at ss_cold.
 
-Fix: not built yet. A clamp that keeps OUT above about VCM - 0.45 V would lift the whole chain while the output is overloaded and keep every gate drivable. The final value of the overload bench is taken from a held copy whose lamp ramps up from zero, so that it settles on the linear operating point.
+Fix: the overload clamp between OUT and IN (overload-clamp.md) keeps the loop closed, so IN holds VCM and the chain's gates stay drivable. The case above, 400 pA then 100 pA with 10 GOhm at ss_cold, is 0.00056 mV from its held channel 20 ms after the pulse on the extracted core (recover bench with --at pulse=40p). The final value of the overload bench is taken from a held copy whose lamp ramps up from zero, so that it settles on the linear operating point.
