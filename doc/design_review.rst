@@ -186,11 +186,13 @@ Review of the first cut
      - Once the core is drawn, a fault patch on ip/replica.sp changes nothing that is
        simulated.
      - the fault check would fail
-     - The circuit fault is a swapped OTA input pair (tests/faults/ota_input_pair_swapped.patch,
-       caught by zt_held_hi). The layout fault puts a DAC leg on the wrong line
+     - The circuit faults are a swapped OTA input pair (tests/faults/ota_input_pair_swapped.patch,
+       caught by zt_held_hi) and a bias trim stack one unit short
+       (tests/faults/ibias_trim_stack_short.patch, caught by chop_typical_hi), which the model's
+       fit follows. The layout fault puts a DAC leg on the wrong line
        (tests/faults/fbcore_leg4_on_leg3.patch, caught by LVS in signoff/fbcore.toml).
      - faults check of both configurations in CI
-     - Met: both faults are caught in the CI run of commit fb457a9. The swapped pair puts zt_held_hi at 1.5e-8 to 5.6e-8 of 10 GOhm; the misplaced leg fails LVS (55 nfet_01v8 in the layout against 56 in the schematic).
+     - Met: the swapped pair and the misplaced leg are caught in the CI run of commit fb457a9. The swapped pair puts zt_held_hi at 1.5e-8 to 5.6e-8 of 10 GOhm; the misplaced leg fails LVS (55 nfet_01v8 in the layout against 56 in the schematic). On a patched copy at tt the short stack gives a chop gain of 0.879 (chop_typical_hi needs 0.95) and moves the model's Zt at 100 Hz from 1.010 to 0.897 of nominal, still within 0.17 % of the transistors (chop and model benches, ``signoff sim`` at tt).
    * - W3
      - The well junctions are no kit devices, so LVS refuses them in a drawn cell, and Magic
        extracts no junction current.
@@ -209,8 +211,10 @@ Review of the first cut
      - A model without the column buffer misses the transistors by about 19 %.
      - would break model_hi and model_lo
      - The buffer goes into the model and its fitted block simulations.
-     - model bench
-     - Not built yet: the model stands in signoff/pending.
+     - model bench in CI
+     - Met: the model's column buffer is fitted from the buffer's own run into 2 pF (gain 0.844
+       at tt), and the model matches the channel at 100 Hz within 0.20 % (hi) and 0.11 % (lo)
+       at tt, 0.66 % at most over the corners (model bench runs at tt, ss_cold and ff_hot).
 
 Review of the overload clamp
 ----------------------------

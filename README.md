@@ -65,7 +65,7 @@ The feedback core is 225.0 x 239.3 um, 53,859 um2 (figure fbcore.area_um2 of `si
 
 ![chopped detector current](doc/chop_tt.png)
 
-The two plots come from the tt runs of the ac and chop benches, with the extracted core (`signoff sim signoff/aegpyrochannel.toml ac chop --corner tt`, then `python3 -m aegpyro.plots`).
+The two plots come from the tt runs of the ac and chop benches, with the extracted core. `make datasheet` makes these runs and draws every curve of the datasheet (doc/datasheet.md), and `make record` alone the two that come from the model: the two-second chopped-lamp record and the transimpedance against temperature. Both need matplotlib, which CI does not install.
 
 ## Operating conditions
 
@@ -92,7 +92,7 @@ make tt      # the whole channel at tt: draws and extracts the core, runs every 
 make check   # builds, runs the tests, runs signoff on every configuration, prints signoff/pending
 ```
 
-`.ci/run` installs what they need and calls `make check`. The longer runs outside CI are `make review` (doc/design_review.rst): the design review runs, each block's bench at the corner crossings (`make review-crossings`), and the mismatch runs of the recovery (`make review-recover CASE="shunt=10g,sign=1,after=1"`) and of the dc swing and output offset (`make review-swing`) at ss_cold.
+`.ci/run` installs what they need and calls `make check`. `make record` runs the two-second chopped-lamp record on the Verilog-A model (model/aegpyrochannel.va, built by `make model`), and `make flow` takes chanctl through the OpenROAD flow alone. The longer runs outside CI are `make review` (doc/design_review.rst): the design review runs, each block's bench at the corner crossings (`make review-crossings`), and the mismatch runs of the recovery (`make review-recover CASE="shunt=10g,sign=1,after=1"`) and of the dc swing and output offset (`make review-swing`) at ss_cold.
 
 ## Sign-off
 
@@ -105,8 +105,10 @@ The project needs the `signoff` command of this machine. Its last line alone dec
 | ip/ | one SPICE subcircuit a file |
 | layout/ | fbcore.tcl, the Magic script that draws the feedback core from the kit's device generators |
 | rtl/ | chanctl.sv and its co-simulation wrapper |
-| benches/ | ngspice testbenches, the detector fixture, the typical trim codes, review decks |
-| aegpyro/ | measurement, trim search, the extraction's merge, the review runner (Python, numpy and scipy); the plots (matplotlib, not needed by CI) |
+| model/ | aegpyrochannel.va, the Verilog-A model of the channel (OpenVAF, loaded by ngspice as OSDI) |
+| flow/ | chanctl's OpenROAD flow on sky130hd: configuration, constraints and the script that times it |
+| benches/ | ngspice testbenches, the detector fixture, the typical trim codes, the model's decks and tt card, chanctl's Icarus testbenches, review decks |
+| aegpyro/ | measurement, trim search, the model's fit, the logic bench's checker, the flow's report reader, the extraction's merge, the review runner (Python, numpy and scipy); the plots (matplotlib, not needed by CI) |
 | signoff/ | configurations, locked limits, pending list |
 | tests/ | pytest cases, their inputs in tests/cases, the planted faults |
-| doc/ | design review, design notes, committed review results, plots |
+| doc/ | datasheet, design review, design notes, committed review results, plots |
