@@ -1,6 +1,6 @@
 # aegpyrochannel
 
-aegpyrochannel is a two-range pyroelectric readout channel on SKY130 for an industrial NDIR gas monitor. It is a resistive-feedback transimpedance amplifier whose 10 GOhm (hi) or 1 GOhm (lo) feedback is a chain of six sub-threshold PMOS pseudo-resistors. A replica of the chain's unit, run at a trimmed current, sets every element's gate, so the feedback resistance tracks process and temperature and is trimmed to within 10 % of nominal. A clamp between OUT and IN keeps the loop closed through a lamp overload. The feedback core is drawn in Magic, and the channel is simulated with its extraction.
+aegpyrochannel is a two-range pyroelectric readout channel on SKY130 for an industrial NDIR gas monitor. Its datasheet is doc/datasheet.md. It is a resistive-feedback transimpedance amplifier whose 10 GOhm (hi) or 1 GOhm (lo) feedback is a chain of six sub-threshold PMOS pseudo-resistors. A replica of the chain's unit, run at a trimmed current, sets every element's gate, so the feedback resistance tracks process and temperature and is trimmed to within 10 % of nominal. A clamp between OUT and IN keeps the loop closed through a lamp overload. The feedback core is drawn in Magic, and the channel is simulated with its extraction.
 
 ```
             +---------------------------- fbcore (drawn) -------------------------+
@@ -18,7 +18,7 @@ aegpyrochannel is a two-range pyroelectric readout channel on SKY130 for an indu
 
 ## Results
 
-Every figure below comes from the CI run of commit fb457a9 (`.ci/run` on a clean clone, `signoff run signoff/aegpyrochannel.toml`, each bench's log under build/signoff/aegpyrochannel/spec), with the feedback core simulated from its Magic extraction and the OTA, bias, column buffer, clamp and logic cells from their schematics. Each corner column holds that corner's worst case where a row has several (shunts, signs, lamp levels). The last line of that run is SIGNOFF OPEN: everything that failed is in signoff/pending, which holds only parts not built yet (the model, chanctl's bench and flow, the datasheet). signoff/fbcore.toml on the drawn core gives SIGNOFF PASS: no DRC violation in either deck, LVS matches (142 devices, 41 ports), and its own row, the hi network's Zt at 100 Hz at the typical code, is 1.14 to 1.28 of 10 GOhm over the corners (0.6 to 1.6).
+Every figure below comes from the CI run of commit d65ec80 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/aegpyrochannel.toml`, each bench's log under build/signoff/aegpyrochannel/spec), with the feedback core simulated from its Magic extraction and the OTA, bias, column buffer, clamp and logic cells from their schematics. The model rows compare the Verilog-A model, fitted at the same corner, with that channel. Each corner column holds that corner's worst case where a row has several (shunts, signs, lamp levels). The last line of that run is SIGNOFF PASS: all 31 rows are met, the three faults of the configuration are caught, and signoff/pending is empty. signoff/fbcore.toml on the drawn core also gives SIGNOFF PASS: no DRC violation in either deck, LVS matches (142 devices, 41 ports), and its own row, the hi network's Zt at 100 Hz at the typical code, is 1.14 to 1.28 of 10 GOhm over the corners (0.6 to 1.6).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -37,23 +37,29 @@ Every figure below comes from the CI run of commit fb457a9 (`.ci/run` on a clean
 | pm_lo | at least 50 deg | 90.6 | 89.1 | 90.0 | met |
 | pm_replica | at least 50 deg | 87.6 | 88.3 | 86.7 | met |
 | noise_hi, 1 Hz to 1 kHz | at most 300 fA rms | 166.9 | 160.9 | 176.4 | met (stretch 200 met) |
-| settle_powerup_hi | at most 5 mV | 0.00006 | 0.00008 | 0.00009 | met |
-| settle_powerup_lo | at most 5 mV | 0.00013 | 0.00001 | 0.00029 | met |
+| settle_powerup_hi | at most 5 mV | 0.00001 | 0.00010 | 0.00006 | met |
+| settle_powerup_lo | at most 5 mV | 0.00013 | 0.00018 | 0.00032 | met |
 | settle_range_to_hi | at most 5 mV | 0.00015 | 0.00007 | 0.00005 | met |
 | settle_range_to_lo | at most 5 mV | 0.0018 | 0.0025 | 0.0012 | met |
 | range_overload_to_lo (own row), shunt 1 and 10 GOhm | at most 5 mV | 0.0064 | 0.0116 | 0.0044 | met |
-| recover_hi (own row), 100 pA for 100 ms, 20 ms after, 12 cases | at most 5 mV | 0.0006 | 0.0007 | 0.0008 | met |
-| recover_lo (own row), 1 nA for 100 ms, 20 ms after, 12 cases | at most 5 mV | 0.0004 | 0.0007 | 0.0009 | met |
-| linearity_hi (own row), largest loss at +-100 mV against +-10 mV | at most 10 % | 2.53 % | 7.19 % | 3.27 % | met |
+| recover_hi (own row), 100 pA for 100 ms, 20 ms after, 12 cases | at most 5 mV | 0.0008 | 0.0007 | 0.0008 | met |
+| recover_lo (own row), 1 nA for 100 ms, 20 ms after, 12 cases | at most 5 mV | 0.0005 | 0.0011 | 0.0009 | met |
+| linearity_hi (own row), largest loss at +-100 mV against +-10 mV | at most 10 % | 2.53 % | 7.19 % | 3.26 % | met |
 | linearity_lo (own row) | at most 10 % | 2.47 % | 6.69 % | 3.01 % | met |
 | compression_hi_stretch, signed | at most 10 % | 0.05 % | -2.55 % | 1.32 % | met (stretch) |
 | compression_lo_stretch, signed | at most 10 % | 0.07 % | -2.36 % | 1.07 % | met (stretch) |
 | idd | at most 65 uA | 21.6 uA | | | met |
-| model_hi, model_lo | at most 5 % | | | | not built, pending |
-| logic_bench, logic_reset | 0 | | | | not built, pending |
-| flow_route, flow_setup, flow_hold | 0, at least 0 ns | | | | not built, pending |
+| model_hi, \|Zt model / Zt transistors - 1\| at 100 Hz | at most 5 % | 0.20 % | 0.23 % | 0.66 % | met |
+| model_lo | at most 5 % | 0.11 % | 0.12 % | 0.10 % | met |
+| logic_bench, failures of chanctl's bench | 0 | 0 | | | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | met |
+| flow_route, route violations | 0 | 0 | | | met |
+| flow_setup, worst of the slow and fast corners, 5 % derate | at least 0 ns | 18,309 ns | | | met |
+| flow_hold | at least 0 ns | 0.211 ns | | | met |
 
-Faults: the swapped OTA input pair is caught by zt_held_hi, and the misplaced trim DAC leg of the layout by LVS (same run). The CI run took 45.8 minutes, against an aim of 30; the 36 runs of the recover rows take most of it.
+The logic and flow rows run once, at no process corner of the channel: the logic bench runs chanctl's RTL against the model and in Icarus, and the flow times chanctl at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners of sky130hd. The same run's model bench also plays the two-second chopped-lamp record on the model: its gain at 5 Hz is 1.000 (hi) and 1.001 (lo) at tt, 0.949 to 1.051 over the corners, and it settles 16.3 to 16.6 ms after the change to lo, the 512-clock boost window included.
+
+Faults: the swapped OTA input pair is caught by zt_held_hi, the bias trim stack one unit short (which moves the model's fitted transimpedance with the channel's) by chop_typical_hi at 0.879, the dropped overlap of chanctl by logic_bench with 309 failures, and the misplaced trim DAC leg of the layout by LVS (same run). The CI run took 38.4 minutes, against an aim of 30. The 36 runs of the recover rows take most of it.
 
 A negative compression is an expansion; the linearity rows take the larger loss of the two swings, so neither sign can hide. The settling and recovery errors are against the operating point of the same channel held in the destination state, so a railed output cannot read as settled.
 
