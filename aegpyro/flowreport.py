@@ -4,9 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-
-class FlowReportError(Exception):
-    pass
+from aegpyro import MeasurementError
 
 
 # DETAILED ROUTE
@@ -20,22 +18,22 @@ def drc_count(text):
             continue
         if line.startswith("violation type:"):
             if not bounded:
-                raise FlowReportError(f"DRC report line {number}: the violation before it has no bbox")
+                raise MeasurementError(f"DRC report line {number}: the violation before it has no bbox")
             count += 1
             bounded = False
         elif line[0].isspace() and count:
             bounded = bounded or line.strip().startswith("bbox")
         else:
-            raise FlowReportError(f"DRC report line {number} is not part of a violation: {line.strip()[:60]}")
+            raise MeasurementError(f"DRC report line {number} is not part of a violation: {line.strip()[:60]}")
     if not bounded:
-        raise FlowReportError("DRC report ends in a violation without a bbox")
+        raise MeasurementError("DRC report ends in a violation without a bbox")
     return count
 
 
 def last_count(text, pattern, what):
     found = re.findall(pattern, text, re.MULTILINE)
     if not found:
-        raise FlowReportError(f"no {what} in the log")
+        raise MeasurementError(f"no {what} in the log")
     return int(found[-1])
 
 
@@ -55,13 +53,13 @@ def antenna_violations(text):
 def number(text, pattern, what):
     found = re.findall(pattern, text, re.MULTILINE)
     if len(found) != 1:
-        raise FlowReportError(f"{what}: found {len(found)} lines, expected exactly one")
+        raise MeasurementError(f"{what}: found {len(found)} lines, expected exactly one")
     try:
         value = float(found[0])
     except ValueError:
-        raise FlowReportError(f"{what}: cannot read {found[0]!r}") from None
+        raise MeasurementError(f"{what}: cannot read {found[0]!r}") from None
     if not math.isfinite(value):
-        raise FlowReportError(f"{what} is {found[0]}, so no path was timed")
+        raise MeasurementError(f"{what} is {found[0]}, so no path was timed")
     return value
 
 
@@ -71,13 +69,13 @@ def corner_timing(text):
     hold = number(text, r"^worst slack min (\S+)\s*$", "hold slack")
     cells = number(text, r"^cells (\S+)\s*$", "cell count")
     if cells <= 0 or cells != int(cells):
-        raise FlowReportError(f"cell count {cells:g} is not a positive whole number")
+        raise MeasurementError(f"cell count {cells:g} is not a positive whole number")
     return setup, hold, int(cells)
 
 
 def worst(values):
     if not values:
-        raise FlowReportError("no corner to take the worst of")
+        raise MeasurementError("no corner to take the worst of")
     return min(values.values())
 
 
@@ -86,21 +84,21 @@ def worst(values):
 def figures(drc_report, route_log, antenna_report, corner_logs):
     for path in [drc_report, route_log, antenna_report, *corner_logs.values()]:
         if not Path(path).is_file():
-            raise FlowReportError(f"missing report {path}")
+            raise MeasurementError(f"missing report {path}")
 
     drc = drc_count(Path(drc_report).read_text())
     log = Path(route_log).read_text()
     logged = route_log_violations(log)
     if logged != drc:
-        raise FlowReportError(f"the DRC report holds {drc} violations and the route log {logged}")
+        raise MeasurementError(f"the DRC report holds {drc} violations and the route log {logged}")
     nets, pins = antenna_violations(log)
     if (nets > 0) != bool(Path(antenna_report).read_text().strip()):
-        raise FlowReportError(f"the route log counts {nets} antenna nets, which the antenna report does not agree with")
+        raise MeasurementError(f"the route log counts {nets} antenna nets, which the antenna report does not agree with")
 
     timing = {corner: corner_timing(Path(path).read_text()) for corner, path in corner_logs.items()}
     cells = {result[2] for result in timing.values()}
     if len(cells) != 1:
-        raise FlowReportError(f"the corners hold different cell counts {sorted(cells)}")
+        raise MeasurementError(f"the corners hold different cell counts {sorted(cells)}")
 
     notes = [f"route: {drc} DRC violations, {nets} antenna nets ({pins} pins)"]
     notes += [f"{corner}: setup {setup:.4f} ns, hold {hold:.4f} ns" for corner, (setup, hold, _) in timing.items()]
@@ -132,7 +130,7 @@ def main(argv=None):
         parser.error("a corner is named twice")
     try:
         result, notes = figures(args.drc_report, args.route_log, args.antenna_report, corner_logs)
-    except (FlowReportError, OSError, UnicodeDecodeError) as error:
+    except (MeasurementError, OSError, UnicodeDecodeError) as error:
         print(f"flowreport: {error}", file=sys.stderr)
         return 1
     for note in notes:

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from aegpyro import MeasurementError
+from aegpyro.trimbench import FAILURE_PATTERN, check_log as check_ngspice_log
 from aegpyro.wrdata import read
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -50,11 +51,9 @@ PINS_IN = ("clk", "rst_n", "range") + tuple(f"trim_hi{bit}" for bit in range(5))
 PINS_OUT = ("sel_hi", "sel_lo") + tuple(f"code{bit}" for bit in range(5)) + ("boost",)
 VECTORS = PINS_IN + PINS_OUT + ("col", "vdd")
 
-FAILURE = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
-    r"Timestep too small|no such vector|no such command|is not a valid .* line, ignored|Undefined parameter|"
-    r"Unable to open input file|Too (few|many) parameters for subcircuit|could not find a valid modelname|"
-    r"mismatched XSPICE|cannot open|can't find|unknown subckt|Could not find", re.IGNORECASE)
+# the common ngspice failures, and co-simulation and file messages, in any case
+FAILURE = re.compile(FAILURE_PATTERN + r"|mismatched XSPICE|cannot open|can't find|unknown subckt|Could not find",
+                     re.IGNORECASE)
 
 
 @dataclass
@@ -238,9 +237,7 @@ def compose(header, netlist, stimulus, vvp_name, osdi, root=ROOT):
 
 
 def check_log(text, log):
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
-    if failures:
-        raise MeasurementError(f"ngspice reported {len(failures)} failures, first: {failures[0][:160]}; see {log}")
+    check_ngspice_log(text, str(log), FAILURE)
     if "logic_record_done" not in text:
         raise MeasurementError(f"ngspice stopped before writing its record; see {log}")
 

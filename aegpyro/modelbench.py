@@ -6,7 +6,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from aegpyro import MeasurementError, measure, model, wrdata
 from aegpyro.measure import value_at
@@ -23,9 +22,9 @@ OSDI = ROOT / "build" / "model" / "aegpyrochannel.osdi"
 CARD_TT = ROOT / "benches" / "model_tt.sp"
 SOURCES = ("ip/channel.sp", "benches/fixture.sp", "benches/typical_codes.sp")
 CODE_STEP = 8
+REFERENCE_TOLERANCE = 0.01
 CELSIUS_ENDS = (0, 70)
 NOMINAL = {"hi": 1e10, "lo": 1e9}
-REFERENCE_LEAK = 1e9  # fixture's rleak from vdd to iref
 CARD_TITLE = "* Written by python3 -m aegpyro.modelbench --card from the model bench at tt; do not edit."
 
 SECTION = re.compile(r"^\s*model_(\w+)(?:\s+(\S+))?\s*$")
@@ -134,11 +133,12 @@ def need(sections, section, argument, names):
 def fit(sections, ac, celsius, code_hi, code_lo):
     """Model parameters from the block runs, and the channel's transimpedance at 100 Hz."""
     freq = ac["frequency"]
-    vcm, vinn, vout, vbin, vcol, viref, vdd = need(
+    vcm, vinn, vbin, vcol, viref, iref_hi, iref_lo = need(
         sections, "op", None,
-        ["v(vcm_o)", "v(inn_o)", "v(out_o)", "v(out_b)", "v(col_b)", "v(iref_o)", "v(vdd_o)"])
-    iref = ptat_amps(celsius) + (vdd - viref) / REFERENCE_LEAK
-    found = {"tfit": celsius, "riref": viref / iref}
+        ["v(vcm_o)", "v(inn_o)", "v(out_b)", "v(col_b)", "v(iref_h)", "i(viref_h)", "i(viref_l)"])
+    irefs = {name: reference_current(value, ptat_amps(celsius), celsius)
+             for name, value in (("hi", iref_hi), ("lo", iref_lo))}
+    found = {"tfit": celsius, "riref": viref / iref_hi}
 
     # NETWORKS
     codes = {"hi": code_hi, "lo": code_lo}
@@ -153,18 +153,19 @@ def fit(sections, ac, celsius, code_hi, code_lo):
 
     ends = {}
     for end in CELSIUS_ENDS:
-        hi, lo, iptat = need(sections, "temp", str(end), ["g_hi", "g_lo", "iptat"])
+        hi, lo, iptat, end_hi, end_lo = need(sections, "temp", str(end), ["g_hi", "g_lo", "iptat", "i(viref_h)", "i(viref_l)"])
         if abs(iptat / ptat_amps(end) - 1) > 1e-6:
             raise MeasurementError(f"reference current {iptat:g} A at {end} C, so the temperature did not take effect")
-        ends[end] = {"hi": hi, "lo": lo, "iref": iptat + (vdd - viref) / REFERENCE_LEAK}
+        ends[end] = {"hi": hi, "lo": lo, "iref": {name: reference_current(value, iptat, end)
+                                                  for name, value in (("hi", end_hi), ("lo", end_lo))}}
 
     for name in ("hi", "lo"):
         r_element, c_element, c_joint = networks[name]
-        kel = model.element_gain(r_element, celsius, iref, base, codes[name], model.UNITS[name])
+        kel = model.element_gain(r_element, celsius, irefs[name], base, codes[name], model.UNITS[name])
         points = {celsius: kel}
         for end, values in ends.items():
             points[end] = model.element_gain((1.0 / values[name] - 1.0 / model.GSW_ON) / model.ELEMENTS, end,
-                                             values["iref"], base, codes[name], model.UNITS[name])
+                                             values["iref"][name], base, codes[name], model.UNITS[name])
         found[f"kel_{name}"] = kel
         found[f"kel_tc_{name}"] = model.temperature_coefficient(points, celsius)
         found[f"cel_{name}"] = c_element
@@ -194,8 +195,16 @@ def fit(sections, ac, celsius, code_hi, code_lo):
     return found, channel
 
 
+def reference_current(measured, ptat, celsius):
+    """The current into the bias block's iref pin, which must be the fixture's PTAT source to within
+    REFERENCE_TOLERANCE (its 1 GOhm leak adds about 0.1 %)."""
+    if not abs(measured / ptat - 1.0) <= REFERENCE_TOLERANCE:
+        raise MeasurementError(f"current into the iref pin {measured:g} A at {celsius:g} C, the PTAT source gives {ptat:g} A")
+    return measured
+
+
 def model_value(freq, vector):
-    return value_at(freq, vector, 100.0, log=True) if np.iscomplexobj(vector) else float(vector)
+    return value_at(freq, vector, 100.0, log=True)
 
 
 def read_ac(path):

@@ -31,10 +31,11 @@ NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 POINT = re.compile(r"\s*trim_point\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 VALUE = re.compile(r"\s*(\w+)\s*=(.*)$")
 PROMPT = re.compile(r"ngspice \d+ -> ")
-FAILURE = re.compile(
+FAILURE_PATTERN = (
     r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"Timestep too small|no such vector|no such command|is not a valid .* line, ignored|Undefined parameter|"
     r"Unable to open input file|Too (few|many) parameters for subcircuit|could not find a valid modelname")
+FAILURE = re.compile(FAILURE_PATTERN)
 TYPICAL_TITLE = "* Written by aegpyro.trimbench --typical; do not edit."
 
 
@@ -136,8 +137,8 @@ def simulate(folder, header, netlist):
 
 # LOG
 
-def check_log(text, log="the log"):
-    failures = [line.strip() for line in text.splitlines() if FAILURE.search(line)]
+def check_log(text, log="the log", failure=FAILURE):
+    failures = [line.strip() for line in text.splitlines() if failure.search(line)]
     if failures:
         raise MeasurementError(f"ngspice reported {len(failures)} failures, first: {failures[0][:160]}; see {log}")
 

@@ -3,10 +3,12 @@
 .param fit_hi={code_hi} fit_lo={code_lo}
 
 * FEEDBACK CORE, ONE COPY A RANGE
-* out driven, in held at vcm by a zero source that reads the network's current
+* out driven, in held at vcm by a zero source that reads the network's current; another
+* reads the current into the bias block's iref pin
 xsup_h vdd_h 0 supply
 xref_h vcm_h iref_h vdd_h 0 references
-xbias_h iref_h vbn_h itrim_h vdd_h 0 ibias
+viref_h iref_h pin_h 0
+xbias_h pin_h vbn_h itrim_h vdd_h 0 ibias
 vin_h in_h vcm_h 0
 vout_h out_h vcm_h dc 0 ac 1
 xctl_h sel_hi_h sel_lo_h c0_h c1_h c2_h c3_h c4_h b_h vdd_h 0 controls hi=1 code={fit_hi}
@@ -18,7 +20,8 @@ xwells_h rg_h mh1_h mh2_h mh3_h mh4_h mh5_h mh6_h gh1_h gh2_h gh3_h gh4_h gh5_h 
 
 xsup_l vdd_l 0 supply
 xref_l vcm_l iref_l vdd_l 0 references
-xbias_l iref_l vbn_l itrim_l vdd_l 0 ibias
+viref_l iref_l pin_l 0
+xbias_l pin_l vbn_l itrim_l vdd_l 0 ibias
 vin_l in_l vcm_l 0
 vout_l out_l vcm_l dc 0 ac 1
 xctl_l sel_hi_l sel_lo_l c0_l c1_l c2_l c3_l c4_l b_l vdd_l 0 controls hi=0 code={fit_lo}
@@ -88,7 +91,7 @@ set numdgt=12
 * OPERATING POINT
 op
 echo model_op
-print v(vcm_o) v(inn_o) v(out_o) v(out_b) v(col_b) v(iref_o) v(vdd_o)
+print v(vcm_o) v(inn_o) v(out_b) v(col_b) v(iref_h) i(viref_h) i(viref_l)
 
 * FREQUENCY RESPONSE
 ac dec 10 0.1 100meg
@@ -101,19 +104,6 @@ let y_clamp = i(vin_k)
 let zt_hi = v(col_th)
 let zt_lo = v(col_tl)
 wrdata model_ac.dat y_hi y_lo a_ota y_in g_buf y_clamp zt_hi zt_lo
-destroy all
-
-* BUFFER TRANSFER
-* col against out 20 mV either side of vcm
-alter vbin_b dc = -0.02
-op
-echo model_buffer_down
-print v(out_b) v(col_b)
-alter vbin_b dc = 0.02
-op
-echo model_buffer_up
-print v(out_b) v(col_b)
-alter vbin_b dc = 0
 destroy all
 
 * CLAMP CONDUCTION
@@ -144,11 +134,14 @@ alterparam fit_lo = FIT_LO
 reset
 foreach celsius 0 70
   option temp=$celsius
+  op
+  echo model_temp $celsius
+  print i(viref_h) i(viref_l)
+  destroy all
   ac lin 1 0.1 0.1
   let g_hi = real(i(vin_h))
   let g_lo = real(i(vin_l))
   let iptat = @b.xref_h.bref[i]
-  echo model_temp $celsius
   print g_hi g_lo iptat
   destroy all
 end

@@ -205,3 +205,14 @@ def test_typical_codes_are_read(tmp_path):
     path.write_text("* title\n.param code_hi=13\n")
     with pytest.raises(MeasurementError):
         modelbench.typical_codes(path)
+
+
+@pytest.mark.parametrize("measured", [1.001e-6, 0.999e-6])
+def test_reference_current_near_ptat(measured):
+    assert modelbench.reference_current(measured, 1e-6, 27) == measured
+
+
+@pytest.mark.parametrize("measured", [-3.9e-16, 2e-6, 0.5e-6])
+def test_reference_current_off_ptat_fails(measured):
+    with pytest.raises(MeasurementError, match="iref pin"):
+        modelbench.reference_current(measured, 1e-6, 27)
