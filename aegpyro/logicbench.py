@@ -573,14 +573,12 @@ VIOLATION = re.compile(r"violation (\d+\.\d+) us (\w+), (edge \d+: .*)$")
 FIGURE = re.compile(r"(\w+) = (\d+)$")
 
 
-def run(command, folder, what, limit):
+def run(command, folder, what):
+    # no time-out of its own: the sign-off tool bounds the whole command by the bench's minutes
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                              timeout=limit)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     except OSError as error:
         raise MeasurementError(f"{what}: {command[0]} did not start: {error}") from None
-    except subprocess.TimeoutExpired:
-        raise MeasurementError(f"{what}: no end after {limit} s") from None
     text = done.stdout + done.stderr
     if done.returncode != 0:
         tail = text.strip().splitlines()[-1:] or ["no output"]
@@ -591,7 +589,7 @@ def run(command, folder, what, limit):
 def compile_bench(folder, top, sources, root=ROOT):
     output = Path(folder).resolve() / f"{top}.vvp"
     run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(output)] + [str(Path(root) / name) for name in sources],
-        folder, f"iverilog {top}", 120)
+        folder, f"iverilog {top}")
     return output
 
 
@@ -641,7 +639,7 @@ def random_sweep(folder, seeds=SEEDS, steps=STEPS, root=ROOT):
     found, logs = [], []
     for seed in seeds:
         source = f"icarus seed {seed}"
-        text = run(["vvp", "-n", str(bench), f"+seed={seed}", f"+steps={steps}"], folder, source, 600)
+        text = run(["vvp", "-n", str(bench), f"+seed={seed}", f"+steps={steps}"], folder, source)
         logs.append(f"== {source}\n{text}")
         violations, counts = parse_random(text, source)
         found += violations
@@ -651,7 +649,7 @@ def random_sweep(folder, seeds=SEEDS, steps=STEPS, root=ROOT):
 
 def reset_test(folder, root=ROOT):
     bench = compile_bench(folder, "chanctl_reset_tb", (RTL[0], RESET_BENCH), root)
-    text = run(["vvp", "-n", str(bench)], folder, "reset test", 120)
+    text = run(["vvp", "-n", str(bench)], folder, "reset test")
     (Path(folder) / "chanctl_reset_tb.log").write_text(text)
     return parse_reset(text)
 
@@ -681,7 +679,7 @@ def channel_bench(folder, header, netlist, root=ROOT):
     record = folder / RECORD
     if record.exists():
         record.unlink()
-    text = run(["ngspice", "-b", DECK], folder, "ngspice", 1200)
+    text = run(["ngspice", "-b", DECK], folder, "ngspice")
     (folder / "logic_ngspice.log").write_text(text)
     check_log(text, folder / "logic_ngspice.log")
     return check_record(read_record(record))
