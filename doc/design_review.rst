@@ -192,7 +192,7 @@ Review of the first cut
        fit follows. The layout fault puts a DAC leg on the wrong line
        (tests/faults/fbcore_leg4_on_leg3.patch, caught by LVS in signoff/fbcore.toml).
      - faults check of both configurations in CI
-     - Met: all three are caught in the CI run of commit d65ec80. The swapped pair puts zt_held_hi at 1.5e-8 to 5.6e-8 of 10 GOhm; the short stack gives chop_typical_hi 0.879 at tt, and on a patched copy it moves the model's Zt at 100 Hz from 1.010 to 0.897 of nominal, still within 0.17 % of the transistors (model bench, ``signoff sim`` at tt); the misplaced leg fails LVS (55 nfet_01v8 in the layout against 56 in the schematic). The logic fault, the overlap dropped from a change to hi, gives 309 failures of logic_bench in the same run.
+     - Met: all three are caught in the CI run of commit 78b2d2c. The swapped pair puts zt_held_hi at 1.5e-8 to 5.6e-8 of 10 GOhm; the short stack gives chop_typical_hi 0.879 at tt, and on a patched copy it moves the model's Zt at 100 Hz from 1.010 to 0.897 of nominal, still within 0.17 % of the transistors (model bench, ``signoff sim`` at tt); the misplaced leg fails LVS (55 nfet_01v8 in the layout against 56 in the schematic). The logic fault, the overlap dropped from a change to hi, gives 309 failures of logic_bench in the same run.
    * - W3
      - The well junctions are no kit devices, so LVS refuses them in a drawn cell, and Magic
        extracts no junction current.
@@ -213,8 +213,8 @@ Review of the first cut
      - The buffer goes into the model and its fitted block simulations.
      - model bench in CI
      - Met: the model's column buffer is fitted from the buffer's own run into 2 pF (gain 0.844
-       at tt), and the model matches the channel at 100 Hz within 0.20 % (hi) and 0.11 % (lo)
-       at tt, 0.66 % at most over the corners (CI run of commit d65ec80).
+       at tt), and the model matches the channel at 100 Hz within 0.21 % (hi) and 0.11 % (lo)
+       at tt, 0.69 % at most over the corners (CI run of commit 78b2d2c).
 
 Review of the overload clamp
 ----------------------------

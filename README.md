@@ -18,7 +18,7 @@ aegpyrochannel is a two-range pyroelectric readout channel on SKY130 for an indu
 
 ## Results
 
-Every figure below comes from the CI run of commit d65ec80 (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/aegpyrochannel.toml`, each bench's log under build/signoff/aegpyrochannel/spec), with the feedback core simulated from its Magic extraction and the OTA, bias, column buffer, clamp and logic cells from their schematics. The model rows compare the Verilog-A model, fitted at the same corner, with that channel. Each corner column holds that corner's worst case where a row has several (shunts, signs, lamp levels). The last line of that run is SIGNOFF PASS: all 31 rows are met, the three faults of the configuration are caught, and signoff/pending is empty. signoff/fbcore.toml on the drawn core also gives SIGNOFF PASS: no DRC violation in either deck, LVS matches (142 devices, 41 ports), and its own row, the hi network's Zt at 100 Hz at the typical code, is 1.14 to 1.28 of 10 GOhm over the corners (0.6 to 1.6).
+Every figure below comes from the CI run of commit 78b2d2c (`.ci/run` on a clean clone with an empty HOME, `signoff run signoff/aegpyrochannel.toml`, each bench's log under build/signoff/aegpyrochannel/spec), with the feedback core simulated from its Magic extraction and the OTA, bias, column buffer, clamp and logic cells from their schematics. The model rows compare the Verilog-A model, fitted at the same corner, with that channel. Each corner column holds that corner's worst case where a row has several (shunts, signs, lamp levels). The last line of that run is SIGNOFF PASS: all 31 rows are met, the three faults of the configuration are caught, and signoff/pending is empty. signoff/fbcore.toml on the drawn core also gives SIGNOFF PASS: no DRC violation in either deck, LVS matches (142 devices, 41 ports), and its own row, the hi network's Zt at 100 Hz at the typical code, is 1.14 to 1.28 of 10 GOhm over the corners (0.6 to 1.6).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ Every figure below comes from the CI run of commit d65ec80 (`.ci/run` on a clean
 | compression_hi_stretch, signed | at most 10 % | 0.05 % | -2.55 % | 1.32 % | met (stretch) |
 | compression_lo_stretch, signed | at most 10 % | 0.07 % | -2.36 % | 1.07 % | met (stretch) |
 | idd | at most 65 uA | 21.6 uA | | | met |
-| model_hi, \|Zt model / Zt transistors - 1\| at 100 Hz | at most 5 % | 0.20 % | 0.23 % | 0.66 % | met |
+| model_hi, \|Zt model / Zt transistors - 1\| at 100 Hz | at most 5 % | 0.21 % | 0.23 % | 0.69 % | met |
 | model_lo | at most 5 % | 0.11 % | 0.12 % | 0.10 % | met |
 | logic_bench, failures of chanctl's bench | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | met |
@@ -59,7 +59,7 @@ Every figure below comes from the CI run of commit d65ec80 (`.ci/run` on a clean
 
 The logic and flow rows run once, at no process corner of the channel: the logic bench runs chanctl's RTL against the model and in Icarus, and the flow times chanctl at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners of sky130hd. The same run's model bench also plays the two-second chopped-lamp record on the model: its gain at 5 Hz is 1.000 (hi) and 1.001 (lo) at tt, 0.949 to 1.051 over the corners, and it settles 16.3 to 16.6 ms after the change to lo, the 512-clock boost window included.
 
-Faults: the swapped OTA input pair is caught by zt_held_hi, the bias trim stack one unit short (which moves the model's fitted transimpedance with the channel's) by chop_typical_hi at 0.879, the dropped overlap of chanctl by logic_bench with 309 failures, and the misplaced trim DAC leg of the layout by LVS (same run). The CI run took 38.4 minutes, against an aim of 30. The 36 runs of the recover rows take most of it.
+Faults: the swapped OTA input pair is caught by zt_held_hi, the bias trim stack one unit short (which moves the model's fitted transimpedance with the channel's) by chop_typical_hi at 0.879, the dropped overlap of chanctl by logic_bench with 309 failures, and the misplaced trim DAC leg of the layout by LVS (same run). The CI run took 42.4 minutes, against an aim of 30. The 36 runs of the recover rows take most of it.
 
 A negative compression is an expansion; the linearity rows take the larger loss of the two swings, so neither sign can hide. The settling and recovery errors are against the operating point of the same channel held in the destination state, so a railed output cannot read as settled.
 

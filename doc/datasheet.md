@@ -68,37 +68,37 @@ The corners are those of the specification's locked limits.
 | ss_cold | ss | 1.62 V | 0 C | high |
 | ff_hot | ff | 1.98 V | 70 C | low |
 
-Every figure in the next table comes from the CI run of commit d65ec80 (`signoff run signoff/aegpyrochannel.toml` in `.ci/run`, each bench's log under build/signoff/aegpyrochannel/spec), with the feedback core simulated from its extraction and the other blocks from their schematics. The minimum and maximum are taken over the three corners, with the corner that gives them in parentheses, and the typical value is tt. Where a row has several cases (shunts, signs, lamp levels), each corner's figure is its worst case. Rows marked "own" are the project's own rows in signoff/aegpyrochannel.toml, and the others are the specification's.
+Every figure in the next table comes from the CI run of commit 78b2d2c (`signoff run signoff/aegpyrochannel.toml` in `.ci/run`, each bench's log under build/signoff/aegpyrochannel/spec), with the feedback core simulated from its extraction and the other blocks from their schematics. The minimum and maximum are taken over the three corners, with the corner that gives them in parentheses, and the typical value is tt. Where a row has several cases (shunts, signs, lamp levels), each corner's figure is its worst case. Rows marked "own" are the project's own rows in signoff/aegpyrochannel.toml, and the others are the specification's.
 
 | parameter | conditions | min | typ | max | limit | run |
 |---|---|---|---|---|---|---|
-| Zt(100 Hz) / 10 GOhm, hi | typical code 13 held | 0.969 (ff_hot) | 1.008 | 1.051 (ss_cold) | 0.6 to 1.6 | CI d65ec80, extracted core |
-| Zt(100 Hz) / 1 GOhm, lo | typical code 13 held | 0.955 (ff_hot) | 0.991 | 1.035 (ss_cold) | 0.6 to 1.6 | CI d65ec80, extracted core |
-| trimmed Zt error, hi | 40 samples at tt, trimmed at 27 C, worst of 0, 27 and 70 C | | | 3.42 % | at most 10 % | CI d65ec80, extracted core |
-| trimmed Zt error, lo | as above | | | 2.55 % | at most 10 % | CI d65ec80, extracted core |
-| error before trim, hi | 40 samples at tt, code 16, 27 C | -30.6 % | sigma 9.8 % | +10.5 % | reported | CI d65ec80, extracted core |
-| error before trim, lo | as above | -25.5 % | sigma 8.6 % | +7.8 % | reported | CI d65ec80, extracted core |
-| trim codes found | 40 samples at tt | 4 (hi), 6 (lo) | | 20 (hi), 19 (lo) | reported | CI d65ec80, extracted core |
-| gain at 5 Hz, hi | chopped detector current through the whole channel, typical code | 0.946 (ff_hot) | 0.987 | 1.036 (ss_cold) | 0.95 to 1.05 at tt, 0.6 to 1.6 at every corner | CI d65ec80, extracted core |
-| gain at 5 Hz, lo | as above | 0.951 (ff_hot) | 0.987 | 1.036 (ss_cold) | 0.95 to 1.05 at tt, 0.6 to 1.6 at every corner | CI d65ec80, extracted core |
-| -3 dB bandwidth, hi | typical code | 525 Hz (ss_cold) | 668 Hz | 933 Hz (ff_hot) | 500 to 3000 Hz | CI d65ec80, extracted core |
-| -3 dB bandwidth, lo | typical code | 674 Hz (ss_cold) | 815 Hz | 957 Hz (ff_hot) | 500 to 3000 Hz | CI d65ec80, extracted core |
-| loop phase margin, hi | Tian double injection at the OTA output | 94.2 deg (ss_cold) | 94.5 deg | 94.5 deg (ff_hot) | at least 50 deg | CI d65ec80, extracted core |
-| loop phase margin, lo | as above | 89.1 deg (ss_cold) | 90.6 deg | 90.6 deg (tt) | at least 50 deg | CI d65ec80, extracted core |
-| replica servo phase margin | | 86.7 deg (ff_hot) | 87.6 deg | 88.3 deg (ss_cold) | at least 50 deg | CI d65ec80, extracted core |
-| input noise, hi | 1 Hz to 1 kHz, detector shunt included, .noise | 160.9 fA rms (ss_cold) | 166.9 fA rms | 176.4 fA rms (ff_hot) | at most 300 fA rms (stretch 200) | CI d65ec80, extracted core |
-| error 20 ms after power-up, hi | against the held channel | 0.00001 mV (tt) | 0.00001 mV | 0.00010 mV (ss_cold) | at most 5 mV | CI d65ec80, extracted core |
-| error 20 ms after power-up, lo | as above | 0.00013 mV (tt) | 0.00013 mV | 0.00032 mV (ff_hot) | at most 5 mV | CI d65ec80, extracted core |
-| error 20 ms after a change to hi | 5 pA | 0.00005 mV (ff_hot) | 0.00015 mV | 0.00015 mV (tt) | at most 5 mV | CI d65ec80, extracted core |
-| error 20 ms after a change to lo | 5 pA | 0.0012 mV (ff_hot) | 0.0018 mV | 0.0025 mV (ss_cold) | at most 5 mV | CI d65ec80, extracted core |
-| error 20 ms after a change to lo from a railed hi range (own) | 100 pA, shunt 1 and 10 GOhm | 0.0044 mV (ff_hot) | 0.0064 mV | 0.0116 mV (ss_cold) | at most 5 mV | CI d65ec80, extracted core |
-| error 20 ms after an overload, hi (own) | 100 pA for 100 ms, 12 cases | 0.0007 mV (ss_cold) | 0.0008 mV | 0.0008 mV (ff_hot) | at most 5 mV | CI d65ec80, extracted core |
-| error 20 ms after an overload, lo (own) | 1 nA for 100 ms, 12 cases | 0.0005 mV (tt) | 0.0005 mV | 0.0011 mV (ss_cold) | at most 5 mV | CI d65ec80, extracted core |
-| linearity, hi (own) | largest loss at +-100 mV against +-10 mV, settled plateaus | 2.53 % (tt) | 2.53 % | 7.19 % (ss_cold) | at most 10 % | CI d65ec80, extracted core |
-| linearity, lo (own) | as above | 2.47 % (tt) | 2.47 % | 6.69 % (ss_cold) | at most 10 % | CI d65ec80, extracted core |
-| compression, hi, signed | fundamental at +-100 mV against +-10 mV | -2.55 % (ss_cold) | 0.05 % | 1.32 % (ff_hot) | at most 10 % (stretch) | CI d65ec80, extracted core |
-| compression, lo, signed | as above | -2.36 % (ss_cold) | 0.07 % | 1.07 % (ff_hot) | at most 10 % (stretch) | CI d65ec80, extracted core |
-| supply current | settled, from a transient | | 21.6 uA | | at most 65 uA at tt | CI d65ec80, extracted core |
+| Zt(100 Hz) / 10 GOhm, hi | typical code 13 held | 0.969 (ff_hot) | 1.008 | 1.051 (ss_cold) | 0.6 to 1.6 | CI 78b2d2c, extracted core |
+| Zt(100 Hz) / 1 GOhm, lo | typical code 13 held | 0.955 (ff_hot) | 0.991 | 1.035 (ss_cold) | 0.6 to 1.6 | CI 78b2d2c, extracted core |
+| trimmed Zt error, hi | 40 samples at tt, trimmed at 27 C, worst of 0, 27 and 70 C | | | 3.42 % | at most 10 % | CI 78b2d2c, extracted core |
+| trimmed Zt error, lo | as above | | | 2.55 % | at most 10 % | CI 78b2d2c, extracted core |
+| error before trim, hi | 40 samples at tt, code 16, 27 C | -30.6 % | sigma 9.8 % | +10.5 % | reported | CI 78b2d2c, extracted core |
+| error before trim, lo | as above | -25.5 % | sigma 8.6 % | +7.8 % | reported | CI 78b2d2c, extracted core |
+| trim codes found | 40 samples at tt | 4 (hi), 6 (lo) | | 20 (hi), 19 (lo) | reported | CI 78b2d2c, extracted core |
+| gain at 5 Hz, hi | chopped detector current through the whole channel, typical code | 0.946 (ff_hot) | 0.987 | 1.036 (ss_cold) | 0.95 to 1.05 at tt, 0.6 to 1.6 at every corner | CI 78b2d2c, extracted core |
+| gain at 5 Hz, lo | as above | 0.951 (ff_hot) | 0.987 | 1.036 (ss_cold) | 0.95 to 1.05 at tt, 0.6 to 1.6 at every corner | CI 78b2d2c, extracted core |
+| -3 dB bandwidth, hi | typical code | 525 Hz (ss_cold) | 668 Hz | 933 Hz (ff_hot) | 500 to 3000 Hz | CI 78b2d2c, extracted core |
+| -3 dB bandwidth, lo | typical code | 674 Hz (ss_cold) | 815 Hz | 957 Hz (ff_hot) | 500 to 3000 Hz | CI 78b2d2c, extracted core |
+| loop phase margin, hi | Tian double injection at the OTA output | 94.2 deg (ss_cold) | 94.5 deg | 94.5 deg (ff_hot) | at least 50 deg | CI 78b2d2c, extracted core |
+| loop phase margin, lo | as above | 89.1 deg (ss_cold) | 90.6 deg | 90.6 deg (tt) | at least 50 deg | CI 78b2d2c, extracted core |
+| replica servo phase margin | | 86.7 deg (ff_hot) | 87.6 deg | 88.3 deg (ss_cold) | at least 50 deg | CI 78b2d2c, extracted core |
+| input noise, hi | 1 Hz to 1 kHz, detector shunt included, .noise | 160.9 fA rms (ss_cold) | 166.9 fA rms | 176.4 fA rms (ff_hot) | at most 300 fA rms (stretch 200) | CI 78b2d2c, extracted core |
+| error 20 ms after power-up, hi | against the held channel | 0.00001 mV (tt) | 0.00001 mV | 0.00010 mV (ss_cold) | at most 5 mV | CI 78b2d2c, extracted core |
+| error 20 ms after power-up, lo | as above | 0.00013 mV (tt) | 0.00013 mV | 0.00032 mV (ff_hot) | at most 5 mV | CI 78b2d2c, extracted core |
+| error 20 ms after a change to hi | 5 pA | 0.00005 mV (ff_hot) | 0.00015 mV | 0.00015 mV (tt) | at most 5 mV | CI 78b2d2c, extracted core |
+| error 20 ms after a change to lo | 5 pA | 0.0012 mV (ff_hot) | 0.0018 mV | 0.0025 mV (ss_cold) | at most 5 mV | CI 78b2d2c, extracted core |
+| error 20 ms after a change to lo from a railed hi range (own) | 100 pA, shunt 1 and 10 GOhm | 0.0044 mV (ff_hot) | 0.0064 mV | 0.0116 mV (ss_cold) | at most 5 mV | CI 78b2d2c, extracted core |
+| error 20 ms after an overload, hi (own) | 100 pA for 100 ms, 12 cases | 0.0007 mV (ss_cold) | 0.0008 mV | 0.0008 mV (ff_hot) | at most 5 mV | CI 78b2d2c, extracted core |
+| error 20 ms after an overload, lo (own) | 1 nA for 100 ms, 12 cases | 0.0005 mV (tt) | 0.0005 mV | 0.0011 mV (ss_cold) | at most 5 mV | CI 78b2d2c, extracted core |
+| linearity, hi (own) | largest loss at +-100 mV against +-10 mV, settled plateaus | 2.53 % (tt) | 2.53 % | 7.19 % (ss_cold) | at most 10 % | CI 78b2d2c, extracted core |
+| linearity, lo (own) | as above | 2.47 % (tt) | 2.47 % | 6.69 % (ss_cold) | at most 10 % | CI 78b2d2c, extracted core |
+| compression, hi, signed | fundamental at +-100 mV against +-10 mV | -2.55 % (ss_cold) | 0.05 % | 1.32 % (ff_hot) | at most 10 % (stretch) | CI 78b2d2c, extracted core |
+| compression, lo, signed | as above | -2.36 % (ss_cold) | 0.07 % | 1.07 % (ff_hot) | at most 10 % (stretch) | CI 78b2d2c, extracted core |
+| supply current | settled, from a transient | | 21.6 uA | | at most 65 uA at tt | CI 78b2d2c, extracted core |
 
 A negative compression is an expansion. The linearity rows take the larger loss of the two swings, so neither sign can hide. Each settling and recovery error is taken against the operating point of a copy of the channel held in the destination state, so a railed output cannot read as settled. The 12 cases of each overload row are the detector shunts 1, 10 and 100 GOhm, both signs, and a lamp after the pulse of zero or in range (5 pA hi, 100 pA lo).
 
@@ -137,31 +137,31 @@ The model bench (`signoff sim signoff/aegpyrochannel.toml model --corner C`, in 
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| model_hi, \|Zt model / Zt transistors - 1\| at 100 Hz | 0.20 % | 0.23 % | 0.66 % | at most 5 % |
+| model_hi, \|Zt model / Zt transistors - 1\| at 100 Hz | 0.21 % | 0.23 % | 0.69 % | at most 5 % |
 | model_lo | 0.11 % | 0.12 % | 0.10 % | at most 5 % |
 | gain at 5 Hz in the two-second record, hi | 1.000 | 1.051 | 0.949 | |
 | gain at 5 Hz in the two-second record, lo | 1.001 | 1.051 | 0.962 | |
 | settling after the change to lo in the record | 16.4 ms | 16.6 ms | 16.3 ms | |
 
-These come from the model bench in the CI run of commit d65ec80, where the model is compared with the channel on the extracted core. The model's transimpedance at 5 Hz is 0.5 % above the transistors' at tt (0.995 in the channel's own ac run inside the model bench), because the ladder of the fit is weighted at 100 Hz, so the record's gain reads 1.3 % above the chop bench's 0.987.
+These come from the model bench in the CI run of commit 78b2d2c, where the model is compared with the channel on the extracted core. The model's transimpedance at 5 Hz is 0.5 % above the transistors' at tt (0.995 in the channel's own ac run inside the model bench), because the ladder of the fit is weighted at 100 Hz, so the record's gain reads 1.3 % above the chop bench's 0.987.
 
 The record is two seconds of a 5 Hz chopped lamp on the model, with the detector model connected and chanctl's RTL driving the model through d_cosim: reset and the settle state, one second in hi at +-2.5 pA, then a change to lo as the lamp rises to +-25 pA. Its settling figure is the time after the RANGE edge from which COL repeats itself one chop period later to within 1 % of the lo output's peak-to-peak swing. It includes the 512-clock boost window (15.6 ms). The record takes about 17 s of ngspice time, so it runs inside the model bench at every corner.
 
 ![two-second record on the model](record_tt.png)
 
-*Two-second chopped-lamp record on the model fitted at tt, with chanctl's RTL, model bench at tt (`make record`).*
+*Two-second chopped-lamp record on the model fitted at tt, with chanctl's RTL, model bench at tt (`make record` on commit f4958c6).*
 
 ![transimpedance against temperature](temperature_tt.png)
 
-*Transimpedance at 100 Hz against temperature at the typical codes 13 and 13, from the model fitted at tt (benches/model_sweep.sp, `make record`), with IREF proportional to absolute temperature as in the benches. The hi range moves 1.2 % from 0 to 70 C and the lo range 0.7 %.*
+*Transimpedance at 100 Hz against temperature at the typical codes 13 and 13, from the model fitted at tt (benches/model_sweep.sp, `make record` on commit f4958c6), with IREF proportional to absolute temperature as in the benches. The hi range moves 1.2 % from 0 to 70 C and the lo range 0.7 %.*
 
 A bias slip feeds the model's fit and moves the model with the channel. With one of the nine units of the bias block's trim stack missing (tests/faults/ibias_trim_stack_short.patch), the model's Zt at 100 Hz at tt falls from 1.010 to 0.897 of nominal and the record's hi gain from 1.000 to 0.890, while the model still matches the transistors within 0.17 %. The chop bench reads 0.879, which fails chop_typical_hi, so the fault is caught in CI (same run).
 
 ## Controller
 
-chanctl is checked by the logic bench (`signoff sim signoff/aegpyrochannel.toml logic`, in CI). It runs the RTL through d_cosim against the channel model in ngspice for 103 ms of range changes, resets and trim pairs, then two seeded random sweeps of about 110,000 clocks each in Icarus with a checker written from the timing below, and a reset test in Icarus that counts every output bit that is X or Z after reset, with the data inputs unknown and the clock stopped or running. The checks are the settle state, make-before-break with its two-clock overlap and never both selects low, the code of each range and of the overlap, the boost windows, the synchroniser's delay, and COL within 0.45 to 0.9 V with the expected step between the ranges. It gives 0 failures and 0 unknown outputs in the CI run of commit d65ec80. With the overlap dropped from a change to hi (tests/faults/chanctl_overlap_dropped.patch) it counts 309 failures, which fails logic_bench in CI. On the RTL before the fix in design note "The overlap after the settle state was one clock" it counted 73.
+chanctl is checked by the logic bench (`signoff sim signoff/aegpyrochannel.toml logic`, in CI). It runs the RTL through d_cosim against the channel model in ngspice for 103 ms of range changes, resets and trim pairs, then two seeded random sweeps of about 110,000 clocks each in Icarus with a checker written from the timing below, and a reset test in Icarus that counts every output bit that is X or Z after reset, with the data inputs unknown and the clock stopped or running. The checks are the settle state, make-before-break with its two-clock overlap and never both selects low, the code of each range and of the overlap, the boost windows, the synchroniser's delay, and COL within 0.45 to 0.9 V with the expected step between the ranges. It gives 0 failures and 0 unknown outputs in the CI run of commit 78b2d2c. With the overlap dropped from a change to hi (tests/faults/chanctl_overlap_dropped.patch) it counts 309 failures, which fails logic_bench in CI. On the RTL before the fix in design note "The overlap after the settle state was one clock" it counted 73.
 
-flow/run takes chanctl through the kit's stock OpenROAD flow on sky130hd (`make flow`, in CI) and times the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, each alone with its own extraction and a 5 % derate. The kit has no views at 1.62 or 1.98 V, so these are the nearest. It has 108 cells on a 52 x 52 um die. The figures below are from the CI run of commit d65ec80.
+flow/run takes chanctl through the kit's stock OpenROAD flow on sky130hd (`make flow`, in CI) and times the routed design at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, each alone with its own extraction and a 5 % derate. The kit has no views at 1.62 or 1.98 V, so these are the nearest. It has 108 cells on a 52 x 52 um die. The figures below are from the CI run of commit 78b2d2c.
 
 | figure | result | limit |
 |---|---|---|
@@ -171,7 +171,7 @@ flow/run takes chanctl through the kit's stock OpenROAD flow on sky130hd (`make 
 
 ## Curves
 
-Each curve is drawn by `python3 -m aegpyro.plots` (`make datasheet`) from tt runs of commit d65ec80 made with `signoff sim signoff/aegpyrochannel.toml BENCH --corner tt --out build/datasheet/BENCH`, the recover bench with `--at shunt=10g --at sign=1 --at after=1` added. Their figures equal those of the CI run of commit d65ec80 at tt (zt_hi_ratio 1.0083, bw_hi_hz 667.86, zt_lo_ratio 0.99052, bw_lo_hz 815.31, in_rms_fa 166.86, gain_hi 0.98714, gain_lo 0.98706, err_to_hi_mv 0.00015, err_to_lo_mv 0.0018).
+The curves of the channel below are drawn by `python3 -m aegpyro.plots` (`make datasheet`) from tt runs of commit d65ec80 made with `signoff sim signoff/aegpyrochannel.toml BENCH --corner tt --out build/datasheet/BENCH`, the recover bench with `--at shunt=10g --at sign=1 --at after=1` added. Their figures equal those of the CI run of commit 78b2d2c at tt (zt_hi_ratio 1.0083, bw_hi_hz 667.86, zt_lo_ratio 0.99052, bw_lo_hz 815.31, in_rms_fa 166.86, gain_hi 0.98714, gain_lo 0.98706, err_to_hi_mv 0.00015, err_to_lo_mv 0.0018).
 
 ![transimpedance against frequency](zt_tt.png)
 
@@ -224,7 +224,7 @@ The settle state was planned because the power-up can leave about 0.1 V of error
 
 | after | output within 5 mV | from run |
 |---|---|---|
-| power-up | by 20 ms after the supply ramp starts, with RST_N released 1 ms after it. The settle state ends 8.8 ms after the ramp starts. | powerup bench, CI run of d65ec80 (at most 0.00032 mV at 20 ms) |
+| power-up | by 20 ms after the supply ramp starts, with RST_N released 1 ms after it. The settle state ends 8.8 ms after the ramp starts. | powerup bench, CI run of 78b2d2c (at most 0.00032 mV at 20 ms) |
 | change to hi | 0.76 ms after the RANGE edge, and at every corner by 20 ms (settling row) | range bench at tt, 5 pA, extracted core, and the CI row |
 | change to lo | 16.25 ms after the RANGE edge, after the 512-clock boost window, and at every corner by 20 ms (settling row) | range bench at tt, 5 pA, extracted core, and the CI row |
 
@@ -242,12 +242,12 @@ The chain of a network carries at most its saturation current, 12 to 20 pA in th
 Both are nfet_01v8 devices in the substrate, so every junction on IN is n+ to VSS. Those junctions leak a fixed current (143 fA at ff_hot, 1.4 mV at OUT in the hi range) and no conductance to OUT. With OUT 100 mV above or below VCM the clamp conducts at most 39 fA into IN over the crossings. At 1 nA the down device holds OUT 0.47 to 0.56 V below VCM and the up device 0.50 to 0.63 V above it (`make review-crossings`, clamp schematic).
 
 - During the overload COL sits at the clamp level, 0.309 V (hi, 100 pA) and 0.245 V (lo, 1 nA) in the recover run at tt above. A reading there shows only that the range is overloaded.
-- 20 ms after 100 ms of ten times full scale, both ranges are within 0.0011 mV of the held channel in all 36 cases at tt, ss_cold and ff_hot (recover rows, CI run of d65ec80). No range change is needed.
+- 20 ms after 100 ms of ten times full scale, both ranges are within 0.0011 mV of the held channel in all 36 cases at tt, ss_cold and ff_hot (recover rows, CI run of 78b2d2c). No range change is needed.
 - Over 40 mismatch samples at ss_cold (10 GOhm, positive pulse, lamp in range after it), every sample is within 0.47 mV (hi) and 0.0046 mV (lo) of its value before the pulse.
 - The lo range with 400 pA, then 100 pA, and a 10 GOhm shunt at ss_cold, the case that latched before the clamp, is 0.00056 mV from its held channel 20 ms after the pulse (`signoff sim signoff/aegpyrochannel.toml recover --corner ss_cold --at pulse=40p --at shunt=10g --at after=1 --at sign=1`, extracted core).
 - While the clamp carries an overload in the hi range, its conductance leaves the loop 23 to 34 deg of margin at 10 to 15 kHz. The ringing decays in under 0.1 ms.
 
-A strong lamp can rail the hi range, after which the system changes to lo. The overload bench holds the hi range under 100 pA for 100 ms and then changes to lo with the lamp still on. The clamp keeps IN at VCM while hi is railed, and chanctl holds boost for 512 clocks after the lo switch closes, so the lo chain clears what is left at IN within the window. 20 ms after the change the output is within 0.0116 mV of the held lo channel at every corner with shunts of 1 and 10 GOhm (range_overload_to_lo, CI run of d65ec80).
+A strong lamp can rail the hi range, after which the system changes to lo. The overload bench holds the hi range under 100 pA for 100 ms and then changes to lo with the lamp still on. The clamp keeps IN at VCM while hi is railed, and chanctl holds boost for 512 clocks after the lo switch closes, so the lo chain clears what is left at IN within the window. 20 ms after the change the output is within 0.0116 mV of the held lo channel at every corner with shunts of 1 and 10 GOhm (range_overload_to_lo, CI run of 78b2d2c).
 
 ## Production trim
 
@@ -260,7 +260,7 @@ Each die is trimmed once, at 1.8 V and 27 C, in each range. The trim bench in CI
 5. Search the code as aegpyro.trim.search does, for each range in turn with TRIM_HI or TRIM_LO driven by the tester. It measures codes 0 and 31 first and takes the direction from them (Zt falls as the code rises). If nominal lies beyond either end, that end code is chosen. Otherwise it bisects the crossing of nominal between 0 and 31 in four or five measurements, keeping one code on each side of nominal, and takes the closer of the last two. It then measures each neighbour of the chosen code that it has not yet measured, moves to one that is closer and repeats. A die whose Zt is monotonic in the code needs at most 8 measurements a range. The die is rejected when the two end codes read the same, when the measured values are not monotonic in the code, or when the chosen code is 0 or 31 (the trim span is exhausted).
 6. Store the two codes in the system's non-volatile store. chanctl holds no trim data. In use, the store drives TRIM_HI[4:0] and TRIM_LO[4:0] with static levels, and chanctl applies the code of the selected range.
 
-The nominal die trims to codes 13 and 13 (`python3 -m aegpyro.trimbench --typical`, extracted core), which leaves 13 codes below it and 18 above for the hi range's slow tail. In the CI run of d65ec80 the 40 samples at tt trim to codes 4 to 20 (hi) and 6 to 19 (lo), none at an end of the span. Before trim, at code 16, their error spans -30.6 % to +10.5 % (hi, sigma 9.8 %) and -25.5 % to +7.8 % (lo, sigma 8.6 %). After trim at 27 C the worst error at 0, 27 and 70 C is 3.42 % (hi) and 2.55 % (lo), against the specification's 10 %. The bench drives an exact current, so the error of the production source (injection capacitor and drive amplitude) and of the reading of COL adds to these, and must stay within the 6.58 points (hi) and 7.45 points (lo) left to the limit.
+The nominal die trims to codes 13 and 13 (`python3 -m aegpyro.trimbench --typical`, extracted core), which leaves 13 codes below it and 18 above for the hi range's slow tail. In the CI run of 78b2d2c the 40 samples at tt trim to codes 4 to 20 (hi) and 6 to 19 (lo), none at an end of the span. Before trim, at code 16, their error spans -30.6 % to +10.5 % (hi, sigma 9.8 %) and -25.5 % to +7.8 % (lo, sigma 8.6 %). After trim at 27 C the worst error at 0, 27 and 70 C is 3.42 % (hi) and 2.55 % (lo), against the specification's 10 %. The bench drives an exact current, so the error of the production source (injection capacitor and drive amplitude) and of the reading of COL adds to these, and must stay within the 6.58 points (hi) and 7.45 points (lo) left to the limit.
 
 ### Test time
 
@@ -275,7 +275,7 @@ That is 20 ms + 8 x 102 ms + 20 ms + 8 x 102 ms, about 1.67 s a die. A check of 
 
 ## Known limits and open items
 
-- The CI run took 38.4 minutes, against an aim of 30. The 36 runs of the recover rows take most of it.
+- The CI run took 42.4 minutes, against an aim of 30. The 36 runs of the recover rows take most of it.
 - The recover rows run every die at the typical codes. In a 40-sample run at ss_cold on the earlier core of commit 1515b1d, one die whose lo chain was about 37 % slow at its untrimmed code was still 55.5 mV off 20 ms after the pulse and reached 5 mV after about 27 ms. At the code that trims it, it was within 0.0018 mV. The rerun on this core has no such miss, but it draws other dies, so it does not show that such a die now recovers untrimmed. The miss stays listed (design review, row F1).
 - The trim review run (`make review-r4`, doc/review/trim.txt) and the swing review run (`make review-swing`, doc/review/swing.txt) hold results of the earlier core of commit 1515b1d and were not rerun on this core. The trim figures above come from the CI run instead.
 - The clock review run (`make review-r6`) dates from commit 531d423 (four elements, schematic) and was not rerun. With the clock free, the chop bench did not finish within its 20 minutes. Every bench therefore holds the clock outside reset and range changes, and a clock running while the channel is read has not been simulated.
