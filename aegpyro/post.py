@@ -41,7 +41,7 @@ deck writes it from a plot of its own, whose scale column is not used.
 | loop    | loop_hi_1.dat, loop_hi_2.dat,                | frequency, vx (complex, V),        | pm_hi_deg, pm_lo_deg,          |
 |         | loop_lo_1.dat, loop_lo_2.dat                 | ix (complex, A)                    | ugf_hi_hz, ugf_lo_hz           |
 | replica | replica_1.dat, replica_2.dat                 | frequency, vx, ix                  | pm_deg, ugf_hz                 |
-| noise   | noise_hi.dat                                 | frequency, inoise (real, A/rtHz)   | in_rms_fa                      |
+| noise   | noise_hi.dat, noise_lo.dat                   | frequency, inoise (real, A/rtHz)   | in_rms_fa, in_lo_rms_fa        |
 | powerup | powerup_hi.dat, powerup_lo.dat               | time, col (V)                      | err_hi_mv, err_lo_mv           |
 |         | powerup_hi_final.dat, powerup_lo_final.dat   | col_final (V)                      |                                |
 | range   | range_to_hi.dat, range_to_lo.dat             | time, col (V)                      | err_to_hi_mv, err_to_lo_mv     |
@@ -73,7 +73,7 @@ that crossing.
 
 noise. inoise is the input-referred current noise density from .noise, with the
 detector shunt noise included, and must cover 1 Hz to 1 kHz. in_rms_fa is its rms over
-that band.
+that band in the hi range, and in_lo_rms_fa the same in the lo range.
 
 powerup. The record starts at t = 0. Where the file also holds vin and vref (the
 detector node, and its operating-point value in that range), in_settle_{hi,lo}_ms reports
@@ -258,11 +258,13 @@ def replica(folder):
 
 
 def noise(folder):
-    path = folder / "noise_hi.dat"
-    data = wrdata.read(path, scale="frequency", expect={"inoise": float})
-    with _reading(path):
-        rms = measure.noise_rms(data["frequency"], data["inoise"], *NOISE_BAND)
-    return {"in_rms_fa": rms * 1e15}
+    figures = {}
+    for range_name, name in (("hi", "in_rms_fa"), ("lo", "in_lo_rms_fa")):
+        path = folder / f"noise_{range_name}.dat"
+        data = wrdata.read(path, scale="frequency", expect={"inoise": float})
+        with _reading(path):
+            figures[name] = measure.noise_rms(data["frequency"], data["inoise"], *NOISE_BAND) * 1e15
+    return figures
 
 
 def _settle_mv(path, data, final_path, event):

@@ -101,8 +101,17 @@ def test_loop_grids_must_match(folder, write_data, capsys):
 def test_noise(folder, write_data, capsys):
     freq = np.logspace(-1, 5, 31)
     write_data(folder / "noise_hi.dat", "frequency", freq, {"inoise": np.sqrt(1e-26 / freq)})
+    write_data(folder / "noise_lo.dat", "frequency", freq, {"inoise": np.full(freq.size, 2e-15)})
     assert post.main(["noise"]) == 0
-    assert figures_of(capsys)["in_rms_fa"] == pytest.approx(math.sqrt(1e-26 * math.log(1e3)) * 1e15, rel=1e-9)
+    figures = figures_of(capsys)
+    assert figures["in_rms_fa"] == pytest.approx(math.sqrt(1e-26 * math.log(1e3)) * 1e15, rel=1e-9)
+    assert figures["in_lo_rms_fa"] == pytest.approx(2 * math.sqrt(999), rel=1e-9)
+
+
+def test_noise_needs_the_lo_range(folder, write_data, capsys):
+    write_data(folder / "noise_hi.dat", "frequency", FREQ, {"inoise": np.full(FREQ.size, 5e-15)})
+    assert post.main(["noise"]) == 1
+    assert "noise_lo.dat: missing file" in capsys.readouterr().err
 
 
 # POWER-UP
@@ -439,13 +448,15 @@ def test_usage(capsys):
 
 def test_command_line_uses_signoff_dir(tmp_path, write_data):
     write_data(tmp_path / "noise_hi.dat", "frequency", FREQ, {"inoise": np.full(FREQ.size, 5e-15)})
+    write_data(tmp_path / "noise_lo.dat", "frequency", FREQ, {"inoise": np.full(FREQ.size, 7e-15)})
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", "aegpyro.post", "noise"], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    name, value = result.stdout.strip().split(" = ")
-    assert name == "in_rms_fa"
-    assert float(value) == pytest.approx(5 * math.sqrt(999), rel=1e-9)
+    figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
+    assert sorted(figures) == ["in_lo_rms_fa", "in_rms_fa"]
+    assert float(figures["in_rms_fa"]) == pytest.approx(5 * math.sqrt(999), rel=1e-9)
+    assert float(figures["in_lo_rms_fa"]) == pytest.approx(7 * math.sqrt(999), rel=1e-9)
 
 
 def test_command_line_falls_back_to_current_directory(tmp_path):
