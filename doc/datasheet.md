@@ -32,8 +32,8 @@ The pins are those of the top level subcircuit aegpyrochannel.
 | COL | analog output | 0.45 to 0.9 V | column output of the native follower through the column switch. It falls as detector current flows into IN. | a 2 pF load |
 | COL_SEL | digital input | VSS or VDD | high connects the follower to COL, low leaves COL open for another channel on the column | high while the channel is read |
 | RANGE | digital input | VSS or VDD | high selects the hi range, low the lo range | CLK running through each change |
-| TRIM_HI[4:0] | digital input | VSS or VDD | trim code of the hi range, bit 0 least significant | static levels from the system's non-volatile store |
-| TRIM_LO[4:0] | digital input | VSS or VDD | trim code of the lo range | static levels from the system's non-volatile store |
+| TRIM_HI[4:0] | digital input | VSS or VDD | trim code of the hi range, bit 0 least significant | static levels from the system's non-volatile store. They reach the DAC unregistered, so bits that change with skew pass intermediate codes to it. |
+| TRIM_LO[4:0] | digital input | VSS or VDD | trim code of the lo range | as for TRIM_HI |
 | CLK | digital input | 32.768 kHz | chanctl's clock | running through reset, the settle state and each range change |
 | RST_N | digital input | active low, asynchronous | puts chanctl into the settle state | low while VDD rises, released once VDD has settled (1 ms after the start of the ramp in the powerup bench) |
 | VDD | supply | 1.62 to 1.98 V | analog blocks and logic | the benches use a source of 0.5 Ohm |
