@@ -37,7 +37,8 @@ deck writes it from a plot of its own, whose scale column is not used.
 | Bench   | Files                                        | Vectors and keys                   | Figures                        |
 |---------|----------------------------------------------|------------------------------------|--------------------------------|
 | ac      | ac_hi.dat, ac_lo.dat                         | frequency, zt (complex, V/A)       | zt_hi_ratio, zt_lo_ratio,      |
-|         |                                              |                                    | bw_hi_hz, bw_lo_hz             |
+|         |                                              |                                    | bw_hi_hz, bw_lo_hz,            |
+|         |                                              |                                    | flat_hi, flat_lo               |
 | loop    | loop_hi_1.dat, loop_hi_2.dat,                | frequency, vx (complex, V),        | pm_hi_deg, pm_lo_deg,          |
 |         | loop_lo_1.dat, loop_lo_2.dat                 | ix (complex, A)                    | ugf_hi_hz, ugf_lo_hz           |
 | replica | replica_1.dat, replica_2.dat                 | frequency, vx, ix                  | pm_deg, ugf_hz                 |
@@ -236,10 +237,14 @@ def ac(folder):
         data = wrdata.read(path, scale="frequency", expect={"zt": complex})
         magnitude = abs(data["zt"])
         with _reading(path):
-            ratio = measure.value_at(data["frequency"], magnitude, REF_FREQ, log=True) / NOMINAL[range_name]
+            reference = measure.value_at(data["frequency"], magnitude, REF_FREQ, log=True)
             bandwidth = measure.bandwidth_3db(data["frequency"], magnitude, REF_FREQ)
-        figures[f"zt_{range_name}_ratio"] = ratio
+            # |Zt| at the lamp's chop frequency over |Zt| at the trim frequency, which a trimmed
+            # die reads as gain error when the response peaks or droops between them
+            flat = measure.value_at(data["frequency"], magnitude, DRIVE_FREQ, log=True) / reference
+        figures[f"zt_{range_name}_ratio"] = reference / NOMINAL[range_name]
         figures[f"bw_{range_name}_hz"] = bandwidth
+        figures[f"flat_{range_name}"] = flat
     return figures
 
 

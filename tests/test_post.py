@@ -45,6 +45,48 @@ def test_ac(folder, write_data, capsys):
     assert figures["zt_lo_ratio"] == pytest.approx(0.8 / math.hypot(1, 100 / 2500), rel=1e-4)
     assert figures["bw_hi_hz"] == pytest.approx(math.sqrt(1500 ** 2 + 2e4), rel=2e-3)
     assert figures["bw_lo_hz"] == pytest.approx(math.sqrt(2500 ** 2 + 2e4), rel=2e-3)
+    assert figures["flat_hi"] == pytest.approx(math.hypot(1, 100 / 1500) / math.hypot(1, 5 / 1500), rel=1e-4)
+    assert figures["flat_lo"] == pytest.approx(math.hypot(1, 100 / 2500) / math.hypot(1, 5 / 2500), rel=1e-4)
+
+
+def resonant(f, centre, quality):
+    return 1 / (1 - (f / centre) ** 2 + 1j * f / (quality * centre))
+
+
+def test_ac_flatness_peaked_and_drooping(folder, write_data, capsys):
+    # hi peaks near 300 Hz and lo droops from a pole at 30 Hz to a zero at 60 Hz, so swapped
+    # ranges or an inverted ratio fail
+    write_data(folder / "ac_hi.dat", "frequency", FREQ, {"zt": 1e10 * resonant(FREQ, 300, 1.5)})
+    write_data(folder / "ac_lo.dat", "frequency", FREQ, {"zt": 1e9 * (1 + 1j * FREQ / 60) / (1 + 1j * FREQ / 30) / (1 + 1j * FREQ / 3e3)})
+    assert post.main(["ac"]) == 0
+    figures = figures_of(capsys)
+    peaked = abs(resonant(5, 300, 1.5) / resonant(100, 300, 1.5))
+    drooping = math.hypot(1, 5 / 60) / math.hypot(1, 5 / 30) / math.hypot(1, 5 / 3e3) / (
+        math.hypot(1, 100 / 60) / math.hypot(1, 100 / 30) / math.hypot(1, 100 / 3e3))
+    assert peaked < 0.95 and drooping > 1.5
+    assert figures["flat_hi"] == pytest.approx(peaked, rel=1e-4)
+    assert figures["flat_lo"] == pytest.approx(drooping, rel=1e-4)
+
+
+def test_ac_flatness_between_sweep_points(folder, write_data, capsys):
+    # a sweep of 10 points a decade, so 5 Hz lies between points and is interpolated on log axes
+    freq = np.logspace(0, 7, 71)
+    write_data(folder / "ac_hi.dat", "frequency", freq, {"zt": 1e10 * np.where(freq < 3, 0.5, 1.0) / (1 + 1j * freq / 1e4)})
+    write_data(folder / "ac_lo.dat", "frequency", freq, {"zt": 1e9 * (freq / 100) ** 0.1 / (1 + 1j * freq / 1e4)})
+    assert post.main(["ac"]) == 0
+    figures = figures_of(capsys)
+    assert figures["flat_hi"] == pytest.approx(1.0 / math.hypot(1, 1e-2) * math.hypot(1, 5e-4), rel=1e-4)
+    assert figures["flat_lo"] == pytest.approx(0.05 ** 0.1, rel=1e-3)
+
+
+def test_ac_sweep_must_reach_the_chop_frequency(folder, write_data, capsys):
+    freq = np.logspace(1, 7, 601)
+    write_data(folder / "ac_hi.dat", "frequency", freq, {"zt": 1e10 / (1 + 1j * freq / 1500)})
+    write_data(folder / "ac_lo.dat", "frequency", freq, {"zt": 1e9 / (1 + 1j * freq / 1500)})
+    assert post.main(["ac"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "ac_hi.dat: point 5 is below the data, which start at 10" in captured.err
 
 
 # LOOP AND REPLICA
