@@ -307,15 +307,14 @@ foreach x [list $rg0 $rgd0 $rg1 $rg2 $rgd1 $rg3] { fb::riser rg $x [expr {$yrep 
 fb::caparray ccc [expr {$xrep + 1.7}] $yout 1 1 {{{idac vf}}} replica up
 
 # FEEDBACK CHANNEL
-# Every pair of an element's gate and well nets has a vss shield track on each side, and in
-# and out sit at the top, each between shields, clear of every chain net. The well net keeps
-# one empty track from its shield, because its load to vss hangs on the middle of an element
-# and lowers the feedback capacitance. The hi bank hangs below the channel right of the lane
-# and the lo bank stands on it.
+# Every element's well net runs between two tracks of its own gate net, and each such group
+# has a vss shield track on each side. in and out sit at the top, each between shields, clear
+# of every chain net. The hi bank hangs below the channel right of the lane and the lo bank
+# stands on it.
 set feedback {vcm vss#0}
 foreach range {h l} base {0 6} {
     for {set i 1} {$i <= 6} {incr i} {
-        lappend feedback g$range$i m$range$i space$range$i vss#[expr {$base + $i}]
+        lappend feedback g$range$i m$range$i g$range$i#guard vss#[expr {$base + $i}]
     }
 }
 lappend feedback sel_hi sel_lo vss#13 in vss#14 out vss#15
@@ -428,6 +427,27 @@ foreach key $shields {
     fb::via via2 2.5 [fb::track folgate $key]
     fb::reach folgate $key 2.5
     fb::reach folgate $key $xend
+}
+
+# WELL GUARDS
+# The follower drives the gate net at the well's potential, so gate tracks on both sides of the
+# well track take its load off vss. A load to vss on a well hangs on the middle of an element and
+# lowers the feedback capacitance, and the long well tracks held most of it. The second gate
+# track spans the well track and meets the first through a metal3 jumper near the follower.
+foreach range {h l} {
+    for {set i 1} {$i <= 6} {incr i} {
+        set g g$range$i
+        lassign [dict get $fb::channels folgate spans m$range$i] a b
+        set places {}
+        for {set k 0} {$k < 20} {incr k} { lappend places [expr {$a + 0.6 + 0.5 * $k}] }
+        set y1 [fb::track folgate $g]
+        set y2 [fb::track folgate $g#guard]
+        set x [fb::riserat $g $places $y1 $y2]
+        foreach y [list $y1 $y2] { fb::via via2 $x $y }
+        fb::reach folgate $g $x
+        fb::reach folgate $g#guard [expr {$a - 0.6}]
+        fb::reach folgate $g#guard [expr {$b + 0.6}]
+    }
 }
 
 # PORTS

@@ -306,9 +306,9 @@ proc fb::capgap {rows} { return [expr {max(4.8, 1.1 * $rows + 0.7)}] }
 # five tracks beyond it, then the element's four MIM units of one cell in a column, each from
 # joint a (bottom plate) to joint b (top plate). A joint takes t0
 # or t1 by the parity of its place in the chain, so over any column the tracks carry the two
-# joints of that element only. A vss shield on metal3 and metal4 stands between columns and
-# at both ends, and the first one goes on to the channel's shield track vsskey. A dummy
-# column beyond each end shield and a dummy row along the far edge close the array. dir is 1
+# joints of that element only. A vss shield on metal3 and metal4 stands at both ends, and the
+# first one goes on to the channel's shield track vsskey. A dummy column beyond each end shield
+# and a dummy row along the far edge close the array. dir is 1
 # for a bank above ch, whose top is then at ych, and -1 for one below it. x0 is the left edge
 # of the dummy column. Returns the bank's far edge.
 proc fb::bank {range x0 ch ych dir element switch unit vsskey} {
@@ -410,19 +410,23 @@ proc fb::bank {range x0 ch ych dir element switch unit vsskey} {
         fb::hwire m3 0.4 [expr {$xc + $pw / 2.0 - 0.4}] $xf $yj
         fb::via via2 $xf [dict get $tracks $ta]
         dict lappend segments [list $ta $a] $xf
-
-        lappend shields [expr {$xf + 0.7}]
     }
+    # No shield stands between the columns. Shields there put about 7 fF to vss on every joint,
+    # and without them chain nodes that are not neighbours still couple by less than 0.02 fF.
+    lappend shields [expr {$xf + 0.7}]
 
     # DUMMIES
-    # Each dummy unit is tied to a shield beside it: a row unit to the shield right of its
-    # column, an end column to the outer shield next to it.
+    # An end column is tied to the outer shield next to it, and the far row to a metal4 rail
+    # along the far edge between the two shields.
     for {set c 0} {$c <= 7} {incr c} {
         set xc [expr {$x1 + ($c - 1) * $pitch}]
-        set places [lrange $rows end end]
-        if {$c == 0 || $c == 7} { set places $rows }
-        foreach y $places { fb::dummy $unit $xc $y [lindex $shields [expr {min($c, 6)}]] }
+        if {$c == 0 || $c == 7} {
+            foreach y $rows { fb::dummy $unit $xc $y [lindex $shields [expr {min($c, 1)}]] }
+        } else {
+            fb::dummy $unit $xc [lindex $rows end] {} $yend
+        }
     }
+    fb::hwire m4 0.4 {*}$shields $yend
 
     # RANGE SWITCH
     set sb [fb::info $switch bbox]
@@ -443,8 +447,9 @@ proc fb::bank {range x0 ch ych dir element switch unit vsskey} {
     set xg [fb::ring $inst left]
     set yc [expr {([fb::diff_y $inst top] + [fb::diff_y $inst bottom]) / 2.0}]
     fb::via mcon $xg $yc
+    # the switch's body reaches vss at the last shield, so no vss track runs along the joints' tracks
     fb::stubto vss $xg $yc [dict get $tracks vss]
-    dict lappend segments [list vss vss] $xg
+    dict lappend segments [list vss vss#switch] $xg [lindex $shields end]
 
     # SHIELDS
     set ys [dict get $tracks vss]
@@ -454,8 +459,8 @@ proc fb::bank {range x0 ch ych dir element switch unit vsskey} {
         fb::via via3 $x $ys
         fb::via via3 $x $yend
         fb::via via2 $x $ys
-        dict lappend segments [list vss vss] $x
     }
+    dict lappend segments [list vss vss] [lindex $shields 0]
     set xv [lindex $shields 0]
     set yv [fb::track $ch $vsskey]
     fb::riser vss $xv $ys $yv
@@ -475,15 +480,17 @@ proc fb::bank {range x0 ch ych dir element switch unit vsskey} {
 }
 
 # A dummy unit centred at (cx, cy) with both plates on vss: metal4 joins the top plate to the
-# bottom plate's strip and runs on to the shield at xs.
-proc fb::dummy {unit cx cy xs} {
+# bottom plate's strip and runs on to the shield at xs, or without xs along y to the rail at yr.
+proc fb::dummy {unit cx cy xs {yr {}}} {
     set ub [fb::info $unit bbox]
     set pw [expr {[lindex $ub 2] - [lindex $ub 0]}]
     fb::place $unit [expr {$cx - ([lindex $ub 0] + [lindex $ub 2]) / 2.0}] [expr {$cy - ([lindex $ub 1] + [lindex $ub 3]) / 2.0}]
     set plate [expr {$cx - $pw / 2.0 + 0.2 + [fb::info $unit w]}]
     set strip [expr {$cx + $pw / 2.0 - 0.02}]
     fb::hwire m4 0.6 [expr {$plate - 0.7}] [expr {$strip - 0.3}] $cy
-    if {$xs > $cx} {
+    if {$xs eq ""} {
+        fb::vwire m4 0.6 [expr {$strip - 0.3}] $cy $yr
+    } elseif {$xs > $cx} {
         fb::hwire m4 0.6 [expr {$strip - 0.3}] $xs $cy
     } else {
         fb::hwire m4 0.6 $xs [expr {$cx - $pw / 2.0 + 1.5}] $cy
