@@ -65,6 +65,8 @@ BENCHES
 ac. zt is v(col) for a 1 A AC detector current with the detector model connected. The
 ratio is |zt| at 100 Hz over nominal. The bandwidth is the first frequency above 100 Hz
 where |zt| has fallen 3 dB below its value at 100 Hz, so the sweep must reach beyond it.
+flat is |zt| at the 5 Hz lamp chop over |zt| at 100 Hz, so the sweep must start at 5 Hz or
+below.
 
 loop and replica. File 1 is the voltage-injection run and file 2 the current-injection
 run of Tian's double injection, on the same frequency grid, with vx = v(x) and
