@@ -8,7 +8,7 @@ RTL      := $(wildcard rtl/*.sv)
 COSIM    := chanctl_cosim
 BENCHES  := ac loop noise replica model logic idd chop powerup range overload lin recover swing
 
-.PHONY: rtl cosim model model-sweep flow test check tt signoff datasheet record review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings review-recover review-swing layout layout-png extract clean
+.PHONY: rtl cosim model model-sweep flow test check tt signoff datasheet record review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings review-recover review-swing review-model-temperature layout layout-png extract clean
 .DELETE_ON_ERROR:
 
 # RTL
@@ -138,6 +138,15 @@ review-swing: rtl
 	$(SIGNOFF) sim $(CONFIG) swing --corner ss_cold --samples $(SAMPLES) -j 6 --out $$out > $$out.log 2>&1; \
 	{ echo "Written by make review-swing SAMPLES=$(SAMPLES) (signoff sim of the swing bench at ss_cold); feedback core extracted from its layout, other blocks schematic."; \
 	  cat $$out.log; echo; $(PYTHON) -m aegpyro.transfer $$out; } > doc/review/swing.txt && cat doc/review/swing.txt
+
+# The card of benches/model_tt.sp against the transistors of a model bench run at tt, at
+# 0 to 70 C, 100 Hz and 1 kHz, both ranges, the typical codes and codes 5 and 28. The table
+# keeps its misses.
+review-model-temperature: rtl extract model
+	@mkdir -p doc/review $(BUILD); out=$(BUILD)/review-model-temperature; \
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out $$out > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \
+	$(PYTHON) -m aegpyro.modelbench --temperature $$out/spec/model/tt > $$out/model_temperature.txt; \
+	cp $$out/model_temperature.txt doc/review/model_temperature.txt && cat doc/review/model_temperature.txt
 
 # LAYOUT
 # The feedback core, drawn by its script into build/layout. Magic reads the script from

@@ -109,6 +109,61 @@ def element_gain(r_element, celsius, iref, base, code, units):
     return i0 / (idac * units / M_UNITS)
 
 
+def offset_crossing(offsets):
+    """Temperature at which an offset {celsius: volts} changes sign, by linear interpolation, or None.
+
+    The kit's transistors change their capacitance with the sign of a drain-source voltage
+    near zero, so this is where a network held at the channel's offset steps.
+    """
+    if len(offsets) < 2:
+        raise MeasurementError("offset crossing needs at least two temperatures")
+    celsius = sorted(offsets)
+    values = [offsets[t] for t in celsius]
+    if not all(math.isfinite(v) for v in values):
+        raise MeasurementError("offset holds a non-finite value")
+    found = [t1 + (t2 - t1) * v1 / (v1 - v2)
+             for t1, t2, v1, v2 in zip(celsius, celsius[1:], values, values[1:]) if (v1 >= 0) != (v2 >= 0)]
+    if len(found) > 1:
+        raise MeasurementError(f"offset changes sign {len(found)} times, at {', '.join(f'{t:.1f}' for t in found)} C")
+    return found[0] if found else None
+
+
+def step(celsius, fit, onset, width):
+    """Smooth step across onset, zero at fit, as the model's step function."""
+    if not width > 0:
+        raise MeasurementError(f"step width {width:g} K is not positive")
+    level = lambda t: 0.5 * (1 + math.tanh((t - onset) / width))
+    return level(celsius) - level(fit)
+
+
+def drift_fit(points, celsius, onset=None, width=1.0, relative=True):
+    """(tc, jump) of value(T) = value(celsius) (1 + tc (T - celsius) + jump step(T)), from {T: value}.
+
+    Points on the same side of onset as celsius set the slope tc (least squares, 0 with none),
+    the others set the jump across onset. With no onset the jump is 0. With relative unset the
+    form is value(celsius) + tc (T - celsius) + jump step(T), in the value's own unit.
+    """
+    if celsius not in points or len(points) < 2:
+        raise MeasurementError("drift fit needs the value at the fit temperature and at one other")
+    reference = points[celsius]
+    if not math.isfinite(reference) or (relative and reference == 0):
+        raise MeasurementError(f"value {reference:g} at {celsius:g} C gives no relative drift")
+
+    def change(t):
+        value = points[t] / reference - 1.0 if relative else points[t] - reference
+        if not math.isfinite(value):
+            raise MeasurementError(f"value at {t:g} C is {points[t]}")
+        return value
+
+    others = [t for t in points if t != celsius]
+    near = [t for t in others if onset is None or (t - onset) * (celsius - onset) > 0]
+    far = [t for t in others if t not in near]
+    offsets = np.array([t - celsius for t in near], dtype=float)
+    tc = float(np.dot(offsets, [change(t) for t in near]) / np.dot(offsets, offsets)) if near else 0.0
+    jumps = [(change(t) - tc * (t - celsius)) / step(t, celsius, onset, width) for t in far]
+    return tc, float(np.mean(jumps)) if jumps else 0.0
+
+
 def temperature_coefficient(points, celsius):
     """Linear coefficient (1/K) of kel about celsius, from {celsius: kel}, least squares through kel(celsius)."""
     if celsius not in points or len(points) < 2:
@@ -121,8 +176,8 @@ def temperature_coefficient(points, celsius):
 
 # AMPLIFIER
 
-def fit_amplifier(freq, gain):
-    """(a0, fp1, fp2) of a two-pole amplifier with the measured dc gain, gain at 100 Hz and phase margin."""
+def dominant_pole(freq, gain):
+    """(a0, fp1) of an amplifier from its dc gain and its gain at 100 Hz."""
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     a0 = abs(gain[0])
@@ -132,12 +187,19 @@ def fit_amplifier(freq, gain):
     ratio = a0 / a100
     if not ratio > 1.0 + 1e-9:
         raise MeasurementError("amplifier gain does not fall between dc and 100 Hz, no dominant pole below it")
-    fp1 = 100.0 / math.sqrt(ratio * ratio - 1.0)
+    return a0, 100.0 / math.sqrt(ratio * ratio - 1.0)
+
+
+def fit_amplifier(freq, gain):
+    """(a0, fp1, fp2) of a two-pole amplifier with the measured dc gain, gain at 100 Hz and phase margin."""
+    a0, fp1 = dominant_pole(freq, gain)
     found = crossings(freq, gain)
     if len(found) != 1:
         raise MeasurementError(f"amplifier gain crosses unity {len(found)} times, expected once")
     ugf, margin = found[0]
     second = math.radians(90.0 - margin) - math.atan(ugf / fp1) + math.pi / 2
+    if second >= math.pi / 2:
+        raise MeasurementError(f"amplifier phase margin {margin:.3g} deg at {ugf:g} Hz is beyond two poles")
     fp2 = ugf / math.tan(second) if second > 1e-6 else 1e12
     return a0, fp1, fp2
 

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 
@@ -20,12 +21,20 @@ COSIM = ROOT / "build" / "chanctl.vvp"
 TYPICAL = ROOT / "benches" / "typical_codes.sp"
 OSDI = ROOT / "build" / "model" / "aegpyrochannel.osdi"
 CARD_TT = ROOT / "benches" / "model_tt.sp"
-SOURCES = ("ip/channel.sp", "benches/fixture.sp", "benches/typical_codes.sp")
+SOURCES = ("ip/channel.sp", "benches/fixture.sp", "benches/typical_codes.sp", "benches/model_transistors.sp")
 CODE_STEP = 8
 REFERENCE_TOLERANCE = 0.01
 CELSIUS_ENDS = (0, 70)
+STEP_WIDTH = 1.0  # K, the model's tstep_width
 NOMINAL = {"hi": 1e10, "lo": 1e9}
 CARD_TITLE = "* Written by python3 -m aegpyro.modelbench --card from the model bench at tt; do not edit."
+TABLE = ROOT / "benches" / "model_temperature.sp"
+CHANNELS = ROOT / "benches" / "model_channels.sp"
+# 50 and 60 C lie between the temperatures that the card is fitted at, where the transistors step
+TABLE_CELSIUS = (0, 27, 50, 60, 70)
+TABLE_HZ = (100, 1000)
+TABLE_CODES = (5, 28)
+TABLE_AIM_PCT = 2.0
 
 SECTION = re.compile(r"^\s*model_(\w+)(?:\s+(\S+))?\s*$")
 VALUE = re.compile(r"^\s*([\w().@\[\]#]+)\s*=\s*(\S+)\s*$")
@@ -130,8 +139,11 @@ def need(sections, section, argument, names):
 
 # FIT
 
-def fit(sections, ac, celsius, code_hi, code_lo):
-    """Model parameters from the block runs, and the channel's transimpedance at 100 Hz."""
+def fit(sections, ac, ends_ac, celsius, code_hi, code_lo):
+    """Model parameters from the block runs, and the channel's transimpedance at 100 Hz.
+
+    ac holds the blocks' responses at celsius, ends_ac those at each of CELSIUS_ENDS.
+    """
     freq = ac["frequency"]
     vcm, vinn, vbin, vcol, viref, iref_hi, iref_lo = need(
         sections, "op", None,
@@ -139,6 +151,33 @@ def fit(sections, ac, celsius, code_hi, code_lo):
     irefs = {name: reference_current(value, ptat_amps(celsius), celsius)
              for name, value in (("hi", iref_hi), ("lo", iref_lo))}
     found = {"tfit": celsius, "riref": viref / iref_hi}
+
+    # ENDS OF THE TEMPERATURE RANGE
+    ends = {}
+    for end in CELSIUS_ENDS:
+        hi, lo, iptat, end_hi, end_lo = need(sections, "temp", str(end), ["g_hi", "g_lo", "iptat", "i(viref_h)", "i(viref_l)"])
+        if abs(iptat / ptat_amps(end) - 1) > 1e-6:
+            raise MeasurementError(f"reference current {iptat:g} A at {end} C, so the temperature did not take effect")
+        if end not in ends_ac:
+            raise MeasurementError(f"no block responses at {end} C")
+        end_freq = ends_ac[end]["frequency"]
+        ends[end] = {"hi": hi, "lo": lo, "iref": {name: reference_current(value, iptat, end)
+                                                  for name, value in (("hi", end_hi), ("lo", end_lo))},
+                     "network": {name: model.fit_network(end_freq, ends_ac[end][f"y_{name}"]) for name in ("hi", "lo")},
+                     "amplifier": model.dominant_pole(end_freq, ends_ac[end]["a_ota"]),
+                     "cclamp": clamp_capacitance(end_freq, ends_ac[end]["y_clamp"])}
+
+    # the clamp is held at the hi range's offset, so it steps with the hi network
+    onsets = offset_onsets(sections)
+    found["tstep_width"] = STEP_WIDTH
+    for name in ("hi", "lo"):
+        if onsets[name] is not None:
+            found[f"tstep_{name}"] = onsets[name]
+
+    def drift(name, at_fit, at_end, relative=True):
+        points = {end: at_end(values) for end, values in ends.items()}
+        points[celsius] = at_fit
+        return model.drift_fit(points, celsius, onsets[name], STEP_WIDTH, relative)
 
     # NETWORKS
     codes = {"hi": code_hi, "lo": code_lo}
@@ -151,14 +190,6 @@ def fit(sections, ac, celsius, code_hi, code_lo):
     base = 0.5 * (bases["hi"] + bases["lo"])
     found["dac_base"] = base
 
-    ends = {}
-    for end in CELSIUS_ENDS:
-        hi, lo, iptat, end_hi, end_lo = need(sections, "temp", str(end), ["g_hi", "g_lo", "iptat", "i(viref_h)", "i(viref_l)"])
-        if abs(iptat / ptat_amps(end) - 1) > 1e-6:
-            raise MeasurementError(f"reference current {iptat:g} A at {end} C, so the temperature did not take effect")
-        ends[end] = {"hi": hi, "lo": lo, "iref": {name: reference_current(value, iptat, end)
-                                                  for name, value in (("hi", end_hi), ("lo", end_lo))}}
-
     for name in ("hi", "lo"):
         r_element, c_element, c_joint = networks[name]
         kel = model.element_gain(r_element, celsius, irefs[name], base, codes[name], model.UNITS[name])
@@ -169,11 +200,20 @@ def fit(sections, ac, celsius, code_hi, code_lo):
         found[f"kel_{name}"] = kel
         found[f"kel_tc_{name}"] = model.temperature_coefficient(points, celsius)
         found[f"cel_{name}"] = c_element
+        found[f"cel_tc_{name}"], found[f"cel_step_{name}"] = drift(
+            name, c_element, lambda values: values["network"][name][1])
         found[f"cj_{name}"] = c_joint
+        found[f"cj_tc_{name}"], found[f"cj_step_{name}"] = drift(
+            name, c_joint, lambda values: values["network"][name][2])
 
     # AMPLIFIER
     a0, fp1, fp2 = model.fit_amplifier(freq, ac["a_ota"])
-    found.update(a0=a0, fp1=fp1, fp2=fp2, vos=vinn - vcm)
+    for key, value, index in (("a0", a0, 0), ("fp1", fp1, 1)):
+        points = {end: values["amplifier"][index] for end, values in ends.items()}
+        points[celsius] = value
+        found[key] = value
+        found[f"{key}_tc"] = model.temperature_coefficient(points, celsius)
+    found.update(fp2=fp2, vos=vinn - vcm)
     found["cin"] = abs(model_value(freq, ac["y_in"]).imag) / (2 * math.pi * 100.0)
 
     # COLUMN BUFFER
@@ -189,10 +229,38 @@ def fit(sections, ac, celsius, code_hi, code_lo):
     up = [(shift, need(sections, "clamp", str(shift), ["i(vin_k)"])[0] - rest) for shift in (0.55, 0.65)]
     found["von_down"], found["n_down"] = model.exponential_onset(*down[0], *down[1], 1e-9, celsius)
     found["von_up"], found["n_up"] = model.exponential_onset(*up[0], *up[1], 1e-9, celsius)
-    found["cclamp"] = max(model_value(freq, ac["y_clamp"]).imag, 0.0) / (2 * math.pi * 100.0)
+    found["cclamp"] = clamp_capacitance(freq, ac["y_clamp"])
+    found["cclamp_tc"], found["cclamp_step"] = drift(
+        "hi", found["cclamp"], lambda values: values["cclamp"], relative=False)
 
     channel = {name: abs(model_value(freq, ac[f"zt_{name}"])) for name in ("hi", "lo")}
     return found, channel
+
+
+def offset_onsets(sections):
+    """{"hi": celsius, "lo": celsius} where each range's out - in changes sign, None for no change."""
+    grid = {}
+    for (section, argument), values in sections.items():
+        if section != "offset":
+            continue
+        try:
+            celsius = float(argument)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"model_offset {argument!r} is no temperature") from None
+        grid[celsius] = need(sections, "offset", argument, ["offset_hi", "offset_lo"])
+    ends = [end for end in CELSIUS_ENDS if float(end) not in grid]
+    if ends:
+        raise MeasurementError(f"no channel offset at {ends[0]} C")
+    return {name: model.offset_crossing({celsius: values[index] for celsius, values in grid.items()})
+            for index, name in enumerate(("hi", "lo"))}
+
+
+def clamp_capacitance(freq, admittance):
+    """Capacitance from out to in of the clamp at 100 Hz, from the current into in per volt at out.
+
+    The kit's transistors make it negative at some offsets, so its sign is kept.
+    """
+    return model_value(freq, admittance).imag / (2 * math.pi * 100.0)
 
 
 def reference_current(measured, ptat, celsius):
@@ -207,9 +275,14 @@ def model_value(freq, vector):
     return value_at(freq, vector, 100.0, log=True)
 
 
-def read_ac(path):
-    names = ("y_hi", "y_lo", "a_ota", "y_in", "g_buf", "y_clamp", "zt_hi", "zt_lo")
+def read_ac(path, names=("y_hi", "y_lo", "a_ota", "y_in", "g_buf", "y_clamp", "zt_hi", "zt_lo")):
     return wrdata.read(path, scale="frequency", expect={name: complex for name in names})
+
+
+def read_ends(folder):
+    """{celsius: vectors} of the block runs at each of CELSIUS_ENDS."""
+    return {end: read_ac(Path(folder) / f"model_ac_{end}.dat", ("y_hi", "y_lo", "a_ota", "y_clamp"))
+            for end in CELSIUS_ENDS}
 
 
 # COMPARISON
@@ -265,7 +338,8 @@ def simulate(folder, header, netlist, celsius, vdd):
             raise MeasurementError(f"{path}: missing file")
     code_hi, code_lo = typical_codes()
     text = run(folder, "model_blocks", blocks_deck(header, netlist, code_hi, code_lo))
-    parameters, channel = fit(parse_sections(text), read_ac(folder / "model_ac.dat"), celsius, code_hi, code_lo)
+    parameters, channel = fit(parse_sections(text), read_ac(folder / "model_ac.dat"), read_ends(folder),
+                              celsius, code_hi, code_lo)
     card_path = folder / "model_card.sp"
     card_path.write_text(model.card("aegchan", parameters))
     compared = parse_compare(run(folder, "model_compare", compare_deck(card_path, celsius, vdd, code_hi, code_lo)))
@@ -287,15 +361,170 @@ def write_card(folder):
     print(f"wrote {CARD_TT.relative_to(ROOT)}")
 
 
+# TEMPERATURE TABLE
+# the card of benches/model_tt.sp against the transistors of a model bench run
+
+POINT = re.compile(r"^\s*model_point\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+CORNER = re.compile(r"\A\*\s*(\S+)")
+SUPPLY = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+EXTRACTED = re.compile(r"^\*\s*fbcore, extracted\b", re.MULTILINE)
+
+
+def table_cases(code_hi, code_lo):
+    """(name, hi code, lo code) of each column of codes in the table, the typical codes first."""
+    return [("typical", code_hi, code_lo)] + [(str(code), code, code) for code in TABLE_CODES]
+
+
+def table_control(cases, col_hi, col_lo):
+    """The .control block that runs every case of the table at TABLE_CELSIUS and TABLE_HZ."""
+    text = TABLE.read_text()
+    tokens = ("TABLE_CODE_HI", "TABLE_CODE_LO", "TABLE_CASE", "TABLE_CELSIUS", "TABLE_HZ", "TABLE_COL_HI", "TABLE_COL_LO")
+    for token in tokens:
+        if token not in text:
+            raise MeasurementError(f"{TABLE}: no {token} to set")
+    text = (text.replace("TABLE_CELSIUS", " ".join(str(value) for value in TABLE_CELSIUS))
+            .replace("TABLE_HZ", " ".join(str(value) for value in TABLE_HZ))
+            .replace("TABLE_COL_HI", col_hi).replace("TABLE_COL_LO", col_lo))
+    body = "".join(text.replace("TABLE_CODE_HI", str(code_hi)).replace("TABLE_CODE_LO", str(code_lo))
+                   .replace("TABLE_CASE", name) for name, code_hi, code_lo in cases)
+    return ".control\nset num_threads=1\nset numdgt=9\n" + body + "quit\n.endc\n"
+
+
+def transistor_deck(header, netlist, cases, root=ROOT):
+    lines = ["* channel transistors at the points of the temperature table",
+             f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{Path(root) / source}"' for source in SOURCES]
+    return "\n".join(lines) + "\n\n" + table_control(cases, "col_th", "col_tl") + ".end\n"
+
+
+def model_deck(card_path, vdd, cases, osdi=OSDI, root=ROOT):
+    lines = ["* channel model at the points of the temperature table",
+             ".control", f"pre_osdi {osdi}", ".endc", f".param vdd={vdd:g}",
+             f'.include "{Path(root) / "benches" / "fixture.sp"}"',
+             f'.include "{Path(root) / "benches" / "typical_codes.sp"}"',
+             f'.include "{card_path}"', f'.include "{CHANNELS}"']
+    return "\n".join(lines) + "\n\n" + table_control(cases, "col_h", "col_l") + ".end\n"
+
+
+def parse_points(text, cases):
+    """{(case, celsius, hz): {"hi": |Zt|, "lo": |Zt|}} from `echo model_point CASE C HZ` and the prints after it.
+
+    Every point of cases, TABLE_CELSIUS and TABLE_HZ must be there, once, with both ranges.
+    """
+    points = {}
+    current = None
+    for line in text.splitlines():
+        match = POINT.match(line)
+        if match:
+            try:
+                current = (match[1], int(match[2]), int(match[3]))
+            except ValueError:
+                raise MeasurementError(f"point {line.strip()!r} has no whole temperature and frequency") from None
+            if current in points:
+                raise MeasurementError(f"point {current} printed twice")
+            points[current] = {}
+            continue
+        found = VALUE.match(line)
+        if found and current is not None and found[1].lower() in ("zt_hi", "zt_lo"):
+            if not NUMBER.fullmatch(found[2]):
+                raise MeasurementError(f"point {current}: {found[1]} = {found[2]!r} is not a number")
+            value = float(found[2])
+            if not (math.isfinite(value) and value > 0):
+                raise MeasurementError(f"point {current}: {found[1]} = {value:g} is no transimpedance")
+            points[current][found[1].lower()[-2:]] = value
+    wanted = [(name, celsius, hz) for name, _, _ in cases for celsius in TABLE_CELSIUS for hz in TABLE_HZ]
+    missing = [key for key in wanted if set(points.get(key, {})) != {"hi", "lo"}]
+    if missing:
+        raise MeasurementError(f"{len(missing)} of {len(wanted)} points lack a value, first {missing[0]}")
+    return {key: points[key] for key in wanted}
+
+
+def table_rows(transistors, modelled, cases, aim=TABLE_AIM_PCT):
+    """One row a point and range: (celsius, hz, range, code, case, transistors, model, error %, met)."""
+    rows = []
+    for name, code_hi, code_lo in cases:
+        for celsius in TABLE_CELSIUS:
+            for hz in TABLE_HZ:
+                for channel, code in (("hi", code_hi), ("lo", code_lo)):
+                    reference = transistors[(name, celsius, hz)][channel]
+                    value = modelled[(name, celsius, hz)][channel]
+                    error = 100.0 * (value / reference - 1.0)
+                    rows.append((celsius, hz, channel, code, name, reference, value, error, abs(error) <= aim))
+    return rows
+
+
+def worst_row(rows):
+    if not rows:
+        raise MeasurementError("no points in the table")
+    return max(rows, key=lambda row: abs(row[7]))
+
+
+def format_table(rows, title):
+    lines = [title, f"|Zt| from the detector current to the column output in GOhm; error is model / transistors - 1, "
+                    f"and the aim is {TABLE_AIM_PCT:g} % at every point.",
+             f"{'celsius':<9}{'hz':<7}{'range':<7}{'code':<14}{'transistors':>12}{'model':>12}{'error_pct':>11}  aim"]
+    for celsius, hz, channel, code, name, reference, value, error, met in rows:
+        label = f"{code} (typical)" if name == "typical" else str(code)
+        lines.append(f"{celsius:<9}{hz:<7}{channel:<7}{label:<14}{reference / 1e9:>12.5f}{value / 1e9:>12.5f}"
+                     f"{error:>+11.2f}  {'met' if met else 'MISSED'}")
+    for celsius in sorted({row[0] for row in rows}):
+        worst = worst_row([row for row in rows if row[0] == celsius])
+        lines.append(f"worst at {celsius} C: {worst[7]:+.2f} % at {worst[1]} Hz, {worst[2]}, code {worst[3]}")
+    missed = sum(1 for row in rows if not row[8])
+    lines.append(f"{missed} of {len(rows)} points miss the aim")
+    return "\n".join(lines) + "\n"
+
+
+def run_header(run):
+    """(corner, vdd) of a model bench run, which must have simulated the extracted core."""
+    header, netlist = Path(run) / "header.spice", Path(run) / "cells.spice"
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasurementError(f"{path}: missing file, give the folder of a model bench run")
+    text = header.read_text()
+    corner, supply = CORNER.match(text), SUPPLY.search(text)
+    if not corner or not supply or not NUMBER.fullmatch(supply[1]):
+        raise MeasurementError(f"{header}: no corner title or .param vdd")
+    if not EXTRACTED.search(netlist.read_text()):
+        raise MeasurementError(f"{netlist}: the feedback core is not the extracted one")
+    return corner[1], float(supply[1])
+
+
+def temperature(run_folder, card_path=CARD_TT):
+    """The table of the card against the transistors of the model bench run in run_folder."""
+    run_folder = Path(run_folder).resolve()
+    corner, vdd = run_header(run_folder)
+    for path in (card_path, OSDI, TABLE, CHANNELS, *(ROOT / name for name in SOURCES)):
+        if not Path(path).is_file():
+            raise MeasurementError(f"{path}: missing file")
+    cases = table_cases(*typical_codes())
+    work = run_folder / "temperature"
+    work.mkdir(exist_ok=True)
+    decks = {"transistors": transistor_deck(run_folder / "header.spice", run_folder / "cells.spice", cases),
+             "model": model_deck(card_path, vdd, cases)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        outputs = dict(zip(decks, pool.map(lambda name: run(work, f"table_{name}", decks[name]), decks)))
+    rows = table_rows(parse_points(outputs["transistors"], cases), parse_points(outputs["model"], cases), cases)
+    title = (f"Written by make review-model-temperature (python3 -m aegpyro.modelbench --temperature on the model "
+             f"bench's run at {corner}): the model with the card of {Path(card_path).relative_to(ROOT)} against the "
+             f"transistors, feedback core extracted from its layout, other blocks schematic, {corner}, {vdd:g} V.")
+    return format_table(rows, title)
+
+
 # COMMAND
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m aegpyro.modelbench")
     parser.add_argument("--card", metavar="RUN", help=f"copy RUN/model_card.sp to {CARD_TT.relative_to(ROOT)}")
+    parser.add_argument("--temperature", metavar="RUN",
+                        help=f"print {CARD_TT.relative_to(ROOT)} against the transistors of RUN over temperature")
     options = parser.parse_args(arguments)
     try:
         if options.card:
             write_card(options.card)
+            return 0
+        if options.temperature:
+            print(temperature(options.temperature), end="")
             return 0
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
         unset = [name for name in names if not os.environ.get(name)]

@@ -66,24 +66,8 @@ vin_k in_k quiet 0
 vout_k out_k quiet dc 0 ac 1
 xclamp_k in_k out_k quiet 0 clamp
 
-* CHANNEL, ONE COPY A RANGE
-xsup_th vdd_th 0 supply
-xref_th vcm_th iref_th vdd_th 0 references
-xdet_th in_th vcm_th detector
-idet_th vcm_th in_th dc 0 ac 1
-xctl_th sel_hi_th sel_lo_th c0_th c1_th c2_th c3_th c4_th b_th vdd_th 0 controls hi=1 code={code_hi}
-xchan_th in_th vcm_th iref_th col_th vdd_th sel_hi_th sel_lo_th c0_th c1_th c2_th c3_th c4_th b_th vdd_th 0 channel
-ccol_th col_th 0 2p
-
-xsup_tl vdd_tl 0 supply
-xref_tl vcm_tl iref_tl vdd_tl 0 references
-xdet_tl in_tl vcm_tl detector
-idet_tl vcm_tl in_tl dc 0 ac 1
-xctl_tl sel_hi_tl sel_lo_tl c0_tl c1_tl c2_tl c3_tl c4_tl b_tl vdd_tl 0 controls hi=0 code={code_lo}
-xchan_tl in_tl vcm_tl iref_tl col_tl vdd_tl sel_hi_tl sel_lo_tl c0_tl c1_tl c2_tl c3_tl c4_tl b_tl vdd_tl 0 channel
-ccol_tl col_tl 0 2p
-
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
@@ -92,6 +76,27 @@ set numdgt=12
 op
 echo model_op
 print v(vcm_o) v(inn_o) v(out_b) v(col_b) v(iref_h) i(viref_h) i(viref_l)
+
+* HELD AT THE CHANNEL'S OWN OFFSET
+* The kit's transistors change their capacitance with the sign of a drain-source voltage near
+* zero, so each network and the clamp are held where the channel's in and out sit, the clamp
+* at the hi range's. The second code and every temperature below set them again.
+let in_hi = v(in_th) - v(vcm_th)
+let out_hi = v(xchan_th.out) - v(vcm_th)
+let in_lo = v(in_tl) - v(vcm_tl)
+let out_lo = v(xchan_tl.out) - v(vcm_tl)
+print in_hi out_hi in_lo out_lo
+set in_hi = $&in_hi
+set out_hi = $&out_hi
+set in_lo = $&in_lo
+set out_lo = $&out_lo
+alter vin_h dc = $in_hi
+alter vout_h dc = $out_hi
+alter vin_l dc = $in_lo
+alter vout_l dc = $out_lo
+alter vin_k dc = $in_hi
+alter vout_k dc = $out_hi
+destroy all
 
 * FREQUENCY RESPONSE
 ac dec 10 0.1 100meg
@@ -108,6 +113,7 @@ destroy all
 
 * CLAMP CONDUCTION
 * the junction leakage at in is read with out at vcm and taken off by the fit
+alter vin_k dc = 0
 foreach shift 0 -0.45 -0.55 0.55 0.65
   alter vout_k dc = $shift
   op
@@ -121,6 +127,10 @@ alter vout_k dc = 0
 alterparam fit_hi = ALT_HI
 alterparam fit_lo = ALT_LO
 reset
+alter vin_h dc = $in_hi
+alter vout_h dc = $out_hi
+alter vin_l dc = $in_lo
+alter vout_l dc = $out_lo
 ac lin 1 0.1 0.1
 let g_hi = real(i(vin_h))
 let g_lo = real(i(vin_l))
@@ -137,12 +147,40 @@ foreach celsius 0 70
   op
   echo model_temp $celsius
   print i(viref_h) i(viref_l)
+  let in_hi = v(in_th) - v(vcm_th)
+  let out_hi = v(xchan_th.out) - v(vcm_th)
+  let in_lo = v(in_tl) - v(vcm_tl)
+  let out_lo = v(xchan_tl.out) - v(vcm_tl)
+  print in_hi out_hi in_lo out_lo
+  alter vin_h dc = $&in_hi
+  alter vout_h dc = $&out_hi
+  alter vin_l dc = $&in_lo
+  alter vout_l dc = $&out_lo
+  alter vin_k dc = $&in_hi
+  alter vout_k dc = $&out_hi
   destroy all
-  ac lin 1 0.1 0.1
-  let g_hi = real(i(vin_h))
-  let g_lo = real(i(vin_l))
+  ac dec 10 0.1 10k
+  let g_hi = real(i(vin_h)[0])
+  let g_lo = real(i(vin_l)[0])
   let iptat = @b.xref_h.bref[i]
   print g_hi g_lo iptat
+  let y_hi = i(vin_h)
+  let y_lo = i(vin_l)
+  let a_ota = -v(out_o) / v(inn_o)
+  let y_clamp = i(vin_k)
+  wrdata model_ac_{$celsius}.dat y_hi y_lo a_ota y_clamp
+  destroy all
+end
+
+* OFFSET OVER TEMPERATURE
+* the networks and the clamp step where the channel's out - in changes sign
+foreach celsius 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70
+  option temp=$celsius
+  op
+  let offset_hi = v(xchan_th.out) - v(in_th)
+  let offset_lo = v(xchan_tl.out) - v(in_tl)
+  echo model_offset $celsius
+  print offset_hi offset_lo
   destroy all
 end
 quit

@@ -45,11 +45,27 @@ module aegpyrochannel(in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1,
     parameter real gleak = 1e-15 from [0:inf);
     parameter real gsw_on = 1e-6 from (0:inf);
     parameter real gsw_off = 1e-15 from [0:inf);
+    // The kit's transistors give each network a capacitance that steps where the channel's
+    // out - in offset changes sign, at tstep in the bench's fixture. cel and cj drift by their
+    // tc on either side and by their step across it, both relative to the value at tfit.
+    parameter real tstep_hi = 200;            // C
+    parameter real tstep_lo = 200;            // C
+    parameter real tstep_width = 1 from (0:inf);  // K
+    parameter real cel_tc_hi = 0;             // 1/K
+    parameter real cel_step_hi = 0;
+    parameter real cj_tc_hi = 0;              // 1/K
+    parameter real cj_step_hi = 0;
+    parameter real cel_tc_lo = 0;             // 1/K
+    parameter real cel_step_lo = 0;
+    parameter real cj_tc_lo = 0;              // 1/K
+    parameter real cj_step_lo = 0;
 
     // AMPLIFIER
     parameter real a0 = 1e4 from (0:inf);
     parameter real fp1 = 1e3 from (0:inf);
     parameter real fp2 = 20e6 from (0:inf);
+    parameter real a0_tc = 0;                 // 1/K
+    parameter real fp1_tc = 0;                // 1/K
     parameter real vos = 0;
     parameter real cin = 1e-12 from [0:inf);
     parameter real rout = 100e3 from (0:inf);
@@ -65,7 +81,12 @@ module aegpyrochannel(in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1,
     parameter real n_down = 1.5 from (0:inf);
     parameter real von_up = 0.6;              // out - in at iclamp, out to in
     parameter real n_up = 1.5 from (0:inf);
-    parameter real cclamp = 0 from [0:inf);
+    // cclamp is the transcapacitance from out to in at the channel's own offset, which the
+    // kit's transistors make negative on one side of zero drain-source voltage. It steps
+    // at tstep_hi, the hi range's.
+    parameter real cclamp = 0;
+    parameter real cclamp_tc = 0;             // F/K
+    parameter real cclamp_step = 0;           // F
 
     // COLUMN BUFFER
     parameter real gbuf = 0.84;
@@ -74,7 +95,8 @@ module aegpyrochannel(in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1,
     parameter real gcol_on = 1e-4 from (0:inf);
     parameter real gcol_off = 1e-15 from [0:inf);
 
-    real ut, code, iunit, idac, dtemp, i0_hi, i0_lo, s_hi, s_lo, s_col, s_boost;
+    real ut, code, iunit, idac, celsius, dtemp, i0_hi, i0_lo, s_hi, s_lo, s_col, s_boost, step_hi, step_lo;
+    real c_element_hi, c_joint_hi, c_element_lo, c_joint_lo, c_clamp, gain, pole1_hz;
     real vtarget, vmid, vhalf;
 
     analog function real level;
@@ -83,9 +105,17 @@ module aegpyrochannel(in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1,
         level = 0.5 * (1 + tanh((v - threshold) / width));
     endfunction
 
+    // zero at tfit, so every parameter keeps its fitted value there
+    analog function real step;
+        input celsius, fit, onset, width;
+        real celsius, fit, onset, width;
+        step = 0.5 * (tanh((celsius - onset) / width) - tanh((fit - onset) / width));
+    endfunction
+
     analog begin
         ut = $vt;
-        dtemp = $temperature - `P_CELSIUS0 - tfit;
+        celsius = $temperature - `P_CELSIUS0;
+        dtemp = celsius - tfit;
 
         // CONTROLS
         s_hi = level(V(sel_hi, vss), vlogic, vsharp);
@@ -103,33 +133,44 @@ module aegpyrochannel(in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1,
         i0_hi = kel_hi * (1 + kel_tc_hi * dtemp) * idac * units_hi / m_units;
         i0_lo = kel_lo * (1 + kel_tc_lo * dtemp) * idac * units_lo / m_units;
 
+        // TEMPERATURE DRIFT
+        step_hi = step(celsius, tfit, tstep_hi, tstep_width);
+        step_lo = step(celsius, tfit, tstep_lo, tstep_width);
+        c_element_hi = cel_hi * (1 + cel_tc_hi * dtemp + cel_step_hi * step_hi);
+        c_joint_hi = cj_hi * (1 + cj_tc_hi * dtemp + cj_step_hi * step_hi);
+        c_element_lo = cel_lo * (1 + cel_tc_lo * dtemp + cel_step_lo * step_lo);
+        c_joint_lo = cj_lo * (1 + cj_tc_lo * dtemp + cj_step_lo * step_lo);
+        c_clamp = cclamp + cclamp_tc * dtemp + cclamp_step * step_hi;
+        gain = a0 * (1 + a0_tc * dtemp);
+        pole1_hz = fp1 * (1 + fp1_tc * dtemp);
+
         // HI NETWORK
-        `element(out, h1, i0_hi, cel_hi, cj_hi)
-        `element(h1, h2, i0_hi, cel_hi, cj_hi)
-        `element(h2, h3, i0_hi, cel_hi, cj_hi)
-        `element(h3, h4, i0_hi, cel_hi, cj_hi)
-        `element(h4, h5, i0_hi, cel_hi, cj_hi)
-        `element(h5, hend, i0_hi, cel_hi, cj_hi)
+        `element(out, h1, i0_hi, c_element_hi, c_joint_hi)
+        `element(h1, h2, i0_hi, c_element_hi, c_joint_hi)
+        `element(h2, h3, i0_hi, c_element_hi, c_joint_hi)
+        `element(h3, h4, i0_hi, c_element_hi, c_joint_hi)
+        `element(h4, h5, i0_hi, c_element_hi, c_joint_hi)
+        `element(h5, hend, i0_hi, c_element_hi, c_joint_hi)
         I(hend, in) <+ (gsw_off + gsw_on * s_hi) * V(hend, in);
 
         // LO NETWORK
-        `element(out, l1, i0_lo, cel_lo, cj_lo)
-        `element(l1, l2, i0_lo, cel_lo, cj_lo)
-        `element(l2, l3, i0_lo, cel_lo, cj_lo)
-        `element(l3, l4, i0_lo, cel_lo, cj_lo)
-        `element(l4, l5, i0_lo, cel_lo, cj_lo)
-        `element(l5, lend, i0_lo, cel_lo, cj_lo)
+        `element(out, l1, i0_lo, c_element_lo, c_joint_lo)
+        `element(l1, l2, i0_lo, c_element_lo, c_joint_lo)
+        `element(l2, l3, i0_lo, c_element_lo, c_joint_lo)
+        `element(l3, l4, i0_lo, c_element_lo, c_joint_lo)
+        `element(l4, l5, i0_lo, c_element_lo, c_joint_lo)
+        `element(l5, lend, i0_lo, c_element_lo, c_joint_lo)
         I(lend, in) <+ (gsw_off + gsw_on * s_lo) * V(lend, in);
 
         // CLAMP
         I(in, out) <+ iclamp * limexp((V(vcm, out) - von_down) / (n_down * ut)) * (1 - limexp(-V(in, out) / ut));
         I(out, in) <+ iclamp * limexp((V(out, in) - von_up) / (n_up * ut)) * (1 - limexp(-V(out, in) / ut));
-        I(in, out) <+ cclamp * ddt(V(in, out));
+        I(in, out) <+ c_clamp * ddt(V(in, out));
 
         // AMPLIFIER
         // two poles on normalised nodes of 1 ohm, then a soft limit to the output swing
-        I(pole1, vss) <+ V(pole1, vss) - a0 * (V(vcm, in) + vos);
-        I(pole1, vss) <+ ddt(V(pole1, vss)) / (`M_TWO_PI * fp1);
+        I(pole1, vss) <+ V(pole1, vss) - gain * (V(vcm, in) + vos);
+        I(pole1, vss) <+ ddt(V(pole1, vss)) / (`M_TWO_PI * pole1_hz);
         I(pole2, vss) <+ V(pole2, pole1);
         I(pole2, vss) <+ ddt(V(pole2, vss)) / (`M_TWO_PI * fp2);
         vmid = 0.5 * (vout_lo + vout_hi);

@@ -1,9 +1,12 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from aegpyro import MeasurementError, measure, model, modelbench
+
+CASES = Path(__file__).parent / "cases"
 
 GRID = 0.1 * 10 ** (np.arange(0, 91) / 10)  # ac dec 10 0.1 100meg
 
@@ -80,6 +83,91 @@ def test_temperature_coefficient_needs_the_fit_temperature():
         model.temperature_coefficient({0: 1.0, 70: 1.1}, 27)
 
 
+# TEMPERATURE DRIFT
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_crossing_interpolates(sign):
+    offsets = {0: -2e-3 * sign, 60: -1e-3 * sign, 70: 3e-3 * sign, 27: -2.5e-3 * sign}
+    assert model.offset_crossing(offsets) == pytest.approx(62.5)
+
+
+def test_offset_of_one_sign_has_no_crossing():
+    assert model.offset_crossing({0: -2e-3, 27: -2.5e-3, 70: -1e-4}) is None
+
+
+@pytest.mark.parametrize("offsets", [{27: 1e-3}, {0: 1e-3, 40: -1e-3, 70: 1e-3}, {0: 1e-3, 70: float("nan")}])
+def test_offset_crossing_refuses_what_it_cannot_place(offsets):
+    with pytest.raises(MeasurementError):
+        model.offset_crossing(offsets)
+
+
+def test_step_is_zero_at_the_fit_and_whole_across_the_onset():
+    assert model.step(27, 27, 65, 1.0) == 0
+    assert model.step(80, 27, 65, 1.0) == pytest.approx(1, abs=1e-6)
+    assert model.step(0, 40, 20, 1.0) == pytest.approx(-1, abs=1e-6)
+    assert model.step(65, 27, 65, 1.0) == pytest.approx(0.5, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        model.step(30, 27, 65, 0.0)
+
+
+@pytest.mark.parametrize("onset", [65.0, 12.0])
+def test_drift_fit_recovers_slope_and_step(onset):
+    value = lambda t: 2.3e-13 * (1 + 4e-4 * (t - 27) - 0.03 * model.step(t, 27, onset, 1.0))
+    points = {t: value(t) for t in (0, 27, 70)}
+    tc, jump = model.drift_fit(points, 27, onset)
+    assert tc == pytest.approx(4e-4, rel=1e-6)
+    assert jump == pytest.approx(-0.03, rel=1e-6)
+
+
+def test_drift_fit_in_the_value_unit_crosses_zero():
+    value = lambda t: 0.8e-15 + 1.2e-17 * (t - 27) - 2.2e-15 * model.step(t, 27, 65, 1.0)
+    points = {t: value(t) for t in (70, 27, 0)}
+    tc, jump = model.drift_fit(points, 27, 65, relative=False)
+    assert tc == pytest.approx(1.2e-17, rel=1e-6)
+    assert jump == pytest.approx(-2.2e-15, rel=1e-6)
+    assert value(70) < 0
+
+
+def test_drift_fit_without_onset_is_one_slope():
+    points = {t: 1.5 * (1 + 2e-3 * (t - 27)) for t in (0, 27, 70)}
+    assert model.drift_fit(points, 27) == pytest.approx((2e-3, 0.0))
+
+
+def test_drift_fit_with_the_fit_at_an_end_puts_the_change_in_the_step():
+    points = {0: 1.0, 70: 1.1}
+    tc, jump = model.drift_fit(points, 0, 40)
+    assert tc == 0
+    assert jump == pytest.approx(0.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("points", [{0: 1.0, 70: 1.1}, {27: 0.0, 70: 1e-15}, {27: 1.0}])
+def test_drift_fit_refuses(points):
+    with pytest.raises(MeasurementError):
+        model.drift_fit(points, 27)
+
+
+def test_offset_onsets_from_the_printed_grid():
+    text = "".join(f"model_offset {t}\noffset_hi = {v_hi:e}\noffset_lo = {v_lo:e}\n"
+                   for t, v_hi, v_lo in ((0, -2e-3, -2e-4), (35, -2.5e-3, 1e-4), (70, 2e-3, 7e-4)))
+    onsets = modelbench.offset_onsets(modelbench.parse_sections(text))
+    assert onsets["hi"] == pytest.approx(35 + 35 * 2.5 / 4.5)
+    assert onsets["lo"] == pytest.approx(35 * 2 / 3)
+
+
+def test_offset_onsets_need_the_ends():
+    text = "model_offset 0\noffset_hi = -2e-3\noffset_lo = -2e-4\nmodel_offset 35\noffset_hi = 1e-3\noffset_lo = 1e-4\n"
+    with pytest.raises(MeasurementError, match="70 C"):
+        modelbench.offset_onsets(modelbench.parse_sections(text))
+    with pytest.raises(MeasurementError, match="no temperature"):
+        modelbench.offset_onsets(modelbench.parse_sections("model_offset warm\noffset_hi = 1\noffset_lo = 1\n"))
+
+
+def test_clamp_capacitance_keeps_its_sign():
+    for capacitance in (0.8e-15, -0.9e-15):
+        y = 3e-15 + 2j * math.pi * GRID * capacitance
+        assert modelbench.clamp_capacitance(GRID, y) == pytest.approx(capacitance, rel=1e-6)
+
+
 # AMPLIFIER
 
 def two_pole(freq, a0, fp1, fp2):
@@ -92,6 +180,17 @@ def test_amplifier_fit_recovers_two_poles():
     assert a0 == pytest.approx(1.5e4, rel=1e-6)
     assert fp1 == pytest.approx(620.0, rel=0.01)
     assert fp2 == pytest.approx(3e7, rel=0.05)
+
+
+def test_dominant_pole():
+    assert model.dominant_pole(GRID, two_pole(GRID, 1.5e4, 620.0, 3e7)) == pytest.approx((1.5e4, 620.0), rel=1e-3)
+    assert model.dominant_pole(GRID, two_pole(GRID, 1.5e4, 310.0, 3e7))[1] == pytest.approx(310.0, rel=1e-3)
+
+
+def test_amplifier_fit_refuses_a_phase_beyond_two_poles():
+    gain = two_pole(GRID, 1.5e4, 620.0, 3e6) / (1 + 1j * GRID / 3e6) ** 2
+    with pytest.raises(MeasurementError, match="beyond two poles"):
+        model.fit_amplifier(GRID, gain)
 
 
 def test_amplifier_fit_needs_a_crossing():
@@ -216,3 +315,99 @@ def test_reference_current_near_ptat(measured):
 def test_reference_current_off_ptat_fails(measured):
     with pytest.raises(MeasurementError, match="iref pin"):
         modelbench.reference_current(measured, 1e-6, 27)
+
+
+# TEMPERATURE TABLE
+
+TYPICAL = [("typical", 13, 13)]
+
+
+def test_points_are_read_from_ngspice():
+    points = modelbench.parse_points((CASES / "model_points.log").read_text(), TYPICAL)
+    assert len(points) == len(modelbench.TABLE_CELSIUS) * len(modelbench.TABLE_HZ)
+    assert points[("typical", 0, 100)] == {"hi": 1.014701768e10, "lo": 9.942999521e8}
+    assert points[("typical", 70, 1000)] == {"hi": 5.219982399e9, "lo": 6.161793563e8}
+
+
+@pytest.mark.parametrize("change, match", [
+    (("model_point typical 70 1000\nzt_hi = 5.219982399e+09\nzt_lo = 6.161793563e+08\n", ""), "lack a value"),
+    (("zt_lo = 6.161793563e+08", "zt_lo = 6.16179x563e+08"), "not a number"),
+    (("zt_lo = 6.161793563e+08", "zt_lo = -6.161793563e+08"), "no transimpedance"),
+    (("model_point typical 60 100", "model_point typical 0 100"), "twice"),
+    (("model_point typical 60 100", "model_point typical sixty 100"), "whole temperature"),
+])
+def test_garbled_points_fail(change, match):
+    text = (CASES / "model_points.log").read_text()
+    assert change[0] in text
+    with pytest.raises(MeasurementError, match=match):
+        modelbench.parse_points(text.replace(change[0], change[1]), TYPICAL)
+
+
+def synthetic_points(scale_hi=1.0, scale_lo=1.0):
+    return {("typical", t, hz): {"hi": 1e10 * scale_hi, "lo": 1e9 * scale_lo}
+            for t in modelbench.TABLE_CELSIUS for hz in modelbench.TABLE_HZ}
+
+
+def test_rows_take_model_against_transistors():
+    rows = modelbench.table_rows(synthetic_points(), synthetic_points(1.03, 0.99), TYPICAL)
+    hi = [row for row in rows if row[2] == "hi"]
+    lo = [row for row in rows if row[2] == "lo"]
+    assert all(row[7] == pytest.approx(3.0) and not row[8] for row in hi)
+    assert all(row[7] == pytest.approx(-1.0) and row[8] for row in lo)
+    assert modelbench.table_rows(synthetic_points(), synthetic_points(0.5), TYPICAL)[0][7] == pytest.approx(-50.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_row_by_magnitude_in_either_order(order):
+    rows = [(0, 100, "hi", 13, "typical", 1e10, 1e10, -2.5, False), (70, 1000, "lo", 5, "5", 1e9, 1e9, 1.5, True)]
+    assert modelbench.worst_row(rows[::order])[7] == -2.5
+    with pytest.raises(MeasurementError):
+        modelbench.worst_row([])
+
+
+def test_table_marks_its_misses():
+    rows = modelbench.table_rows(synthetic_points(), synthetic_points(1.03, 0.99), TYPICAL)
+    text = modelbench.format_table(rows, "title")
+    assert text.splitlines()[0] == "title"
+    assert text.count("MISSED") == len(modelbench.TABLE_CELSIUS) * len(modelbench.TABLE_HZ)
+    assert "worst at 70 C: +3.00 %" in text
+
+
+def test_control_runs_every_case():
+    text = modelbench.table_control([("typical", 13, 15), ("5", 5, 5)], "col_th", "col_tl")
+    assert text.count("alterparam code_hi = 13") == 1 and text.count("alterparam code_lo = 15") == 1
+    assert "echo model_point typical $celsius $hz" in text and "abs(v(col_tl))" in text
+    assert "TABLE_" not in text
+
+
+def test_control_needs_its_tokens(tmp_path, monkeypatch):
+    deck = tmp_path / "table.sp"
+    deck.write_text("foreach celsius TABLE_CELSIUS\nend\n")
+    monkeypatch.setattr(modelbench, "TABLE", deck)
+    with pytest.raises(MeasurementError, match="TABLE_CODE_HI"):
+        modelbench.table_control(TYPICAL, "col_h", "col_l")
+
+
+def test_run_header_reads_corner_and_supply(tmp_path):
+    (tmp_path / "header.spice").write_text("* tt\n.param mismatch_factor=1\n.param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* The cells of bench model\n* fbcore, extracted by the project\n")
+    assert modelbench.run_header(tmp_path) == ("tt", 1.8)
+
+
+@pytest.mark.parametrize("header, cells, match", [
+    ("* tt\n.param vdd=1.8\n", "* fbcore\n.subckt fbcore a b\n", "not the extracted"),
+    ("* tt\n.temp 27\n", "* fbcore, extracted by the project\n", "vdd"),
+    ("* tt\n.param vdd=1.8x\n", "* fbcore, extracted by the project\n", "vdd"),
+    (None, "* fbcore, extracted by the project\n", "missing file"),
+])
+def test_run_header_refuses(tmp_path, header, cells, match):
+    if header is not None:
+        (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "cells.spice").write_text(cells)
+    with pytest.raises(MeasurementError, match=match):
+        modelbench.run_header(tmp_path)
+
+
+def test_temperature_command_fails_without_a_run(tmp_path, capsys):
+    assert modelbench.main(["--temperature", str(tmp_path)]) == 1
+    assert "missing file" in capsys.readouterr().err
