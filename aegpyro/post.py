@@ -42,6 +42,8 @@ deck writes it from a plot of its own, whose scale column is not used.
 |         | loop_lo_1.dat, loop_lo_2.dat                 | ix (complex, A)                    | ugf_hi_hz, ugf_lo_hz           |
 | replica | replica_1.dat, replica_2.dat                 | frequency, vx, ix                  | pm_deg, ugf_hz                 |
 | noise   | noise_hi.dat                                 | frequency, inoise (real, A/rtHz)   | in_rms_fa                      |
+| psrr    | psrr_hi.dat, psrr_lo.dat                     | frequency, zt (complex, V/A),      | {hi,lo}_{5hz,100hz}_fa_per_mv, |
+|         |                                              | supply (complex, V/V)              | hi_fa_per_mv, lo_fa_per_mv     |
 | powerup | powerup_hi.dat, powerup_lo.dat               | time, col (V)                      | err_hi_mv, err_lo_mv           |
 |         | powerup_hi_final.dat, powerup_lo_final.dat   | col_final (V)                      |                                |
 | range   | range_to_hi.dat, range_to_lo.dat             | time, col (V)                      | err_to_hi_mv, err_to_lo_mv     |
@@ -265,6 +267,28 @@ def noise(folder):
     return {"in_rms_fa": rms * 1e15}
 
 
+def psrr(folder):
+    """Input-referred current per mV of supply, |supply| / |zt| x 1e-3 A, in fA at 5 Hz and 100 Hz.
+
+    supply is v(col) for 1 V AC in series with the supply and zt is v(col) for 1 A AC of detector
+    current, on one frequency grid. Each range's figure is the larger of its two frequencies.
+    """
+    frequencies = {"5hz": 5.0, "100hz": 100.0}
+    figures = {}
+    for range_name in ("hi", "lo"):
+        path = folder / f"psrr_{range_name}.dat"
+        data = wrdata.read(path, scale="frequency", expect={"zt": complex, "supply": complex})
+        with _reading(path):
+            if np.any(data["zt"] == 0):
+                raise MeasurementError("zt reaches zero")
+            per_volt = abs(data["supply"]) / abs(data["zt"])
+            for label, frequency in frequencies.items():
+                figures[f"{range_name}_{label}_fa_per_mv"] = (
+                    measure.value_at(data["frequency"], per_volt, frequency, log=True) * 1e-3 * 1e15)
+        figures[f"{range_name}_fa_per_mv"] = max(figures[f"{range_name}_{label}_fa_per_mv"] for label in frequencies)
+    return figures
+
+
 def _settle_mv(path, data, final_path, event):
     """|col - final| in mV, SETTLE_DELAY after the event at time event."""
     if not data["time"][0] <= event <= data["time"][-1]:
@@ -448,6 +472,7 @@ BENCHES = {
     "loop": loop,
     "replica": replica,
     "noise": noise,
+    "psrr": psrr,
     "powerup": powerup,
     "range": range_change,
     "overload": overload,

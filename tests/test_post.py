@@ -105,6 +105,80 @@ def test_noise(folder, write_data, capsys):
     assert figures_of(capsys)["in_rms_fa"] == pytest.approx(math.sqrt(1e-26 * math.log(1e3)) * 1e15, rel=1e-9)
 
 
+# SUPPLY REJECTION
+
+def supply_path(zt, per_volt):
+    return {"zt": zt, "supply": per_volt * zt}
+
+
+def capacitive(capacitance):
+    return 2j * np.pi * FREQ * capacitance
+
+
+def low_pass(conductance, corner):
+    return conductance / (1 + 1j * FREQ / corner)
+
+
+@pytest.mark.parametrize("hi_path, lo_path", [("capacitive", "low_pass"), ("low_pass", "capacitive")])
+def test_psrr(folder, write_data, capsys, hi_path, lo_path):
+    paths = {"capacitive": (capacitive(1e-12), 2 * np.pi * 5e-12, 2 * np.pi * 100e-12),
+             "low_pass": (low_pass(40e-12, 20), 40e-12 / math.hypot(1, 5 / 20), 40e-12 / math.hypot(1, 100 / 20))}
+    for name, path, nominal in (("hi", hi_path, 1e10), ("lo", lo_path, 1e9)):
+        write_data(folder / f"psrr_{name}.dat", "frequency", FREQ,
+                   supply_path(-nominal / (1 + 1j * FREQ / 1500), paths[path][0]))
+    assert post.main(["psrr"]) == 0
+    figures = figures_of(capsys)
+    for name, path in (("hi", hi_path), ("lo", lo_path)):
+        at_5hz, at_100hz = (amps_per_volt * 1e12 for amps_per_volt in paths[path][1:])
+        assert figures[f"{name}_5hz_fa_per_mv"] == pytest.approx(at_5hz, rel=1e-3)
+        assert figures[f"{name}_100hz_fa_per_mv"] == pytest.approx(at_100hz, rel=1e-3)
+        assert figures[f"{name}_fa_per_mv"] == pytest.approx(max(at_5hz, at_100hz), rel=1e-3)
+    assert figures[f"{'hi' if hi_path == 'capacitive' else 'lo'}_100hz_fa_per_mv"] == pytest.approx(628.3, rel=1e-3)
+
+
+def test_psrr_deck(run_deck, capsys, monkeypatch):
+    folder = run_deck("psrr_coupling.sp")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main(["psrr"]) == 0
+    figures = figures_of(capsys)
+    for name in ("hi", "lo"):
+        assert figures[f"{name}_5hz_fa_per_mv"] == pytest.approx(31.42, rel=1e-3)
+        assert figures[f"{name}_100hz_fa_per_mv"] == pytest.approx(628.3, rel=1e-3)
+        assert figures[f"{name}_fa_per_mv"] == figures[f"{name}_100hz_fa_per_mv"]
+
+
+def test_psrr_sweep_must_hold_5hz(folder, write_data, capsys):
+    freq = np.logspace(1, 4, 61)
+    for name in ("hi", "lo"):
+        write_data(folder / f"psrr_{name}.dat", "frequency", freq,
+                   supply_path(np.full(freq.size, 1e10 + 0j), 2j * np.pi * freq * 1e-12))
+    assert post.main(["psrr"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "psrr_hi.dat" in captured.err and "below the data" in captured.err
+
+
+def test_psrr_garbled_inputs(folder, write_data, capsys):
+    write_data(folder / "psrr_hi.dat", "frequency", FREQ, supply_path(np.full(FREQ.size, 1e10 + 0j), capacitive(1e-12)))
+    write_data(folder / "psrr_lo.dat", "frequency", FREQ, {"zt": np.full(FREQ.size, 1e9 + 0j)})
+    assert post.main(["psrr"]) == 1
+    assert "psrr_lo.dat: no vector 'supply'" in capsys.readouterr().err
+
+    write_data(folder / "psrr_lo.dat", "frequency", FREQ, supply_path(np.full(FREQ.size, 1e9 + 0j), capacitive(1e-12)))
+    text = (folder / "psrr_lo.dat").read_text().splitlines()
+    text[150] = text[150].replace("e-", "e-x", 1)
+    (folder / "psrr_lo.dat").write_text("\n".join(text) + "\n")
+    assert post.main(["psrr"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "psrr_lo.dat: line 151" in captured.err
+
+    write_data(folder / "psrr_lo.dat", "frequency", FREQ, {"zt": np.zeros(FREQ.size, complex),
+                                                          "supply": capacitive(1e-12)})
+    assert post.main(["psrr"]) == 1
+    assert "zt reaches zero" in capsys.readouterr().err
+
+
 # POWER-UP
 
 def test_powerup(folder, write_data, capsys):
