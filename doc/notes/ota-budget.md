@@ -12,6 +12,6 @@ The block runs (plain ngspice, VCM 0.72 V, 2 pF on OUT, five corners) missed fou
 Other fixes made while sizing:
 
 - A pfet mirror of W=5 against W=25 came out 15 % low because the widths fall in different model bins. Every mirror keeps its devices at W of 7 um or more.
-- nfet_01v8 flicker is about three times that of the lvt pfet per area, so the loads are weak-inversion devices with 71 kOhm source resistors (gm 0.16 of the input gm). A matching resistor in the other input drain, bypassed by 1.4 pF, removed the -2.5 to -5 mV systematic offset that the degeneration caused.
-- With the input pair's well on its tail, A0 fell to 70 to 73 dB at fs and ff_hot. The well now goes to VDD.
+- nfet_01v8 flicker is about three times that of the lvt pfet per area, so the loads were weak-inversion devices with 71 kOhm source resistors (gm 0.16 of the input gm). A matching resistor in the other input drain, bypassed by 1.4 pF, removed the -2.5 to -5 mV systematic offset that the degeneration caused. The loads are now nfet_01v8_lvt with 60 kOhm (gm 0.23 of the input gm) and the drain-balance resistor is 23 kOhm (note "Supply ripple reached IN through the OTA input pair's well").
+- With the input pair's well on its tail, A0 fell to 70 to 73 dB at fs and ff_hot, so the well first went to VDD. That put about 1.1 pF from VDD onto IN. The well is back on the tail, and the lvt loads and lighter degeneration keep the input drains saturated instead (same note).
 - A single narrow device for itrim moved 13 % over the corners. Nine reference units in series hold it to 2 %.
