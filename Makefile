@@ -6,7 +6,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/aegpyrochannel.toml
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := chanctl_cosim
-BENCHES  := ac loop noise replica model logic idd chop powerup range overload lin recover swing
+BENCHES  := ac loop noise psrr replica model logic idd chop powerup range overload lin recover swing
 
 .PHONY: rtl cosim model model-sweep flow test check tt signoff datasheet record review review-r1 review-r2 review-r3 review-r4 review-r5 review-r6 review-r7 review-crossings review-recover review-swing review-model-temperature layout layout-png extract clean
 .DELETE_ON_ERROR:
