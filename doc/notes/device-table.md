@@ -21,4 +21,5 @@ The lvt unit sits near V_SG = 0 at pA currents and goes negative at ff and fs, s
 - VCM is 0.80 V. The element gates then sit at VCM - V_SG, which is 0.28 V at tt and 0.20 V at ss_cold without boost (operating points of design review run R2).
 - The boost factor is 4. It lowers the gates by a further 50 mV, and the sinks need 0.1 V. A boost of 8 would leave 0.12 V at ss_cold with no margin for mismatch, so 4 was kept.
 - The OTA rows were taken with VCM at 0.72 V and 2 pF on OUT. At 0.80 V the OTA's headroom at ss_cold is 0.80 + 0.61 + 0.12 V against 1.62 V, a margin of 91 mV.
+- The OTA input row was taken with the pair's well at VDD. The well now sits on the tail, to keep the supply off IN, so the pair has no body effect and its V_SG is 0.12 to 0.17 V lower. That adds to the headroom at ss_cold (the tail device keeps 0.285 V there) and takes as much from the input drains, which the lvt loads give back (note "Supply ripple reached IN through the OTA input pair's well").
 - The column follower's V_GS keeps COL between 0.45 and 0.9 V for OUT of 0.6 to 1.0 V at every corner.
