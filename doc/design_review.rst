@@ -309,4 +309,4 @@ Found while building
      - (corner closure)
      - None needed.
      - ``make review-crossings``
-     - Met on the extracted core (``make review-crossings``, doc/review/crossings.txt): every bound of every block is met at every crossing, and no run failed. Zt at 100 Hz at the typical codes 0.964 to 1.065 (hi) and 0.952 to 1.041 (lo), bw_hi 525 to 882 Hz (least at ss_cold), bw_lo 665 to 988 Hz, pm_hi and pm_lo 88.8 to 94.9 deg, pm_replica 86.7 to 89.4 deg, trim DAC deviation 0.04 % at most, clamp leakage 39 fA at most. The OTA alone, loaded by the core and the buffer and closed at unity gain, has -5.9 to 78.5 deg of margin, negative at ss 70 C and at ff 70 C with the passives high; it is never used so, because the channel's feedback fraction is at most Cf / Ctot, and the loop bench shows 88.8 deg or more at every crossing.
+     - Met on the extracted core (``make review-crossings``, doc/review/crossings.txt, rerun on the redrawn core with the OTA's input pair on its tail): every bound of every block is met at every crossing, and no run failed. Zt at 100 Hz at the typical codes 0.955 to 1.045 (hi) and 0.956 to 1.042 (lo), bw_hi 819 to 1586 Hz (least at ss 70 C), bw_lo 907 to 1315 Hz, flat_hi 0.996 to 1.001 and flat_lo 1.003 to 1.006, pm_hi and pm_lo 85.8 to 90.5 deg, pm_replica 86.7 to 89.4 deg, trim DAC deviation 0.04 % at most, clamp leakage 39 fA at most. The OTA alone, loaded by the core and the buffer and closed at unity gain, has 7.5 to 97.4 deg of margin, least at ff 70 C with the passives high; it is never used so, because the channel's feedback fraction is at most Cf / Ctot, and the loop bench shows 85.8 deg or more at every crossing.
