@@ -109,69 +109,55 @@ def element_gain(r_element, celsius, iref, base, code, units):
     return i0 / (idac * units / M_UNITS)
 
 
-def offset_crossing(offsets):
-    """Temperature at which an offset {celsius: volts} changes sign, by linear interpolation, or None.
+def temperature_coefficient(points, celsius, relative=True):
+    """Linear coefficient of a value about celsius, from {celsius: value}, least squares through value(celsius).
 
-    The kit's transistors change their capacitance with the sign of a drain-source voltage
-    near zero, so this is where a network held at the channel's offset steps.
-    """
-    if len(offsets) < 2:
-        raise MeasurementError("offset crossing needs at least two temperatures")
-    celsius = sorted(offsets)
-    values = [offsets[t] for t in celsius]
-    if not all(math.isfinite(v) for v in values):
-        raise MeasurementError("offset holds a non-finite value")
-    found = [t1 + (t2 - t1) * v1 / (v1 - v2)
-             for t1, t2, v1, v2 in zip(celsius, celsius[1:], values, values[1:]) if (v1 >= 0) != (v2 >= 0)]
-    if len(found) > 1:
-        raise MeasurementError(f"offset changes sign {len(found)} times, at {', '.join(f'{t:.1f}' for t in found)} C")
-    return found[0] if found else None
-
-
-def step(celsius, fit, onset, width):
-    """Smooth step across onset, zero at fit, as the model's step function."""
-    if not width > 0:
-        raise MeasurementError(f"step width {width:g} K is not positive")
-    level = lambda t: 0.5 * (1 + math.tanh((t - onset) / width))
-    return level(celsius) - level(fit)
-
-
-def drift_fit(points, celsius, onset=None, width=1.0, relative=True):
-    """(tc, jump) of value(T) = value(celsius) (1 + tc (T - celsius) + jump step(T)), from {T: value}.
-
-    Points on the same side of onset as celsius set the slope tc (least squares, 0 with none),
-    the others set the jump across onset. With no onset the jump is 0. With relative unset the
-    form is value(celsius) + tc (T - celsius) + jump step(T), in the value's own unit.
+    Relative gives 1/K of the value at celsius, otherwise the slope is in the value's unit per kelvin.
     """
     if celsius not in points or len(points) < 2:
-        raise MeasurementError("drift fit needs the value at the fit temperature and at one other")
+        raise MeasurementError("temperature fit needs the value at the fit temperature and at one other")
+    if not all(math.isfinite(value) for value in points.values()):
+        raise MeasurementError(f"temperature fit holds a value that is not finite: {points}")
     reference = points[celsius]
-    if not math.isfinite(reference) or (relative and reference == 0):
-        raise MeasurementError(f"value {reference:g} at {celsius:g} C gives no relative drift")
-
-    def change(t):
-        value = points[t] / reference - 1.0 if relative else points[t] - reference
-        if not math.isfinite(value):
-            raise MeasurementError(f"value at {t:g} C is {points[t]}")
-        return value
-
-    others = [t for t in points if t != celsius]
-    near = [t for t in others if onset is None or (t - onset) * (celsius - onset) > 0]
-    far = [t for t in others if t not in near]
-    offsets = np.array([t - celsius for t in near], dtype=float)
-    tc = float(np.dot(offsets, [change(t) for t in near]) / np.dot(offsets, offsets)) if near else 0.0
-    jumps = [(change(t) - tc * (t - celsius)) / step(t, celsius, onset, width) for t in far]
-    return tc, float(np.mean(jumps)) if jumps else 0.0
-
-
-def temperature_coefficient(points, celsius):
-    """Linear coefficient (1/K) of kel about celsius, from {celsius: kel}, least squares through kel(celsius)."""
-    if celsius not in points or len(points) < 2:
-        raise MeasurementError("temperature fit needs kel at the fit temperature and at one other")
-    reference = points[celsius]
+    if relative and reference == 0:
+        raise MeasurementError(f"value 0 at {celsius:g} C gives no relative drift")
     offsets = np.array([t - celsius for t in points if t != celsius], dtype=float)
-    ratios = np.array([points[t] / reference - 1.0 for t in points if t != celsius])
-    return float(np.dot(offsets, ratios) / np.dot(offsets, offsets))
+    changes = np.array([points[t] - reference for t in points if t != celsius])
+    slope = float(np.dot(offsets, changes) / np.dot(offsets, offsets))
+    return slope / reference if relative else slope
+
+
+def leakage_fit(points, celsius):
+    """(base, leak, rate) of I(T) = base + leak exp(rate (T - celsius)) through three {celsius: amperes}.
+
+    Junction leakage rises faster than linearly, so the three points must rise and bend upwards.
+    """
+    if len(points) != 3 or celsius not in points:
+        raise MeasurementError(f"leakage fit needs three temperatures, the fit's among them, not {sorted(points)}")
+    (t1, f1), (t2, f2), (t3, f3) = sorted(points.items())
+    if not all(math.isfinite(value) for value in (f1, f2, f3)):
+        raise MeasurementError(f"leakage holds a value that is not finite: {points}")
+    if not f1 < f2 < f3:
+        raise MeasurementError(f"leakage {f1:.3g}, {f2:.3g}, {f3:.3g} A at {t1:g}, {t2:g}, {t3:g} C does not rise")
+    wanted = (f3 - f2) / (f2 - f1)
+
+    # the same ratio for exp(rate T), which grows with rate from (t3 - t2) / (t2 - t1)
+    def bend(rate):
+        return math.expm1(rate * (t3 - t2)) / -math.expm1(-rate * (t2 - t1))
+
+    low, high = 1e-6, 1.0
+    if not wanted > bend(low):
+        raise MeasurementError(f"leakage {f1:.3g}, {f2:.3g}, {f3:.3g} A does not bend upwards, so no exponential fits")
+    while bend(high) < wanted:
+        high *= 2
+        if high > 10:
+            raise MeasurementError("leakage rises faster than the fit can place")
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if bend(middle) < wanted else (low, middle)
+    rate = 0.5 * (low + high)
+    leak = (f3 - f2) / (math.exp(rate * (t3 - celsius)) - math.exp(rate * (t2 - celsius)))
+    return points[celsius] - leak, leak, rate
 
 
 # AMPLIFIER

@@ -1,35 +1,63 @@
-* model: block simulations for the channel model's parameters, and the channel itself
+* model: block simulations for the channel model's parameters
 
-.param fit_hi={code_hi} fit_lo={code_lo}
+.param fit_hi={code_hi} fit_lo={code_lo} held=HELD
 
-* FEEDBACK CORE, ONE COPY A RANGE
-* out driven, in held at vcm by a zero source that reads the network's current; another
-* reads the current into the bias block's iref pin
-xsup_h vdd_h 0 supply
-xref_h vcm_h iref_h vdd_h 0 references
-viref_h iref_h pin_h 0
-xbias_h pin_h vbn_h itrim_h vdd_h 0 ibias
-vin_h in_h vcm_h 0
-vout_h out_h vcm_h dc 0 ac 1
-xctl_h sel_hi_h sel_lo_h c0_h c1_h c2_h c3_h c4_h b_h vdd_h 0 controls hi=1 code={fit_hi}
-xcore_h in_h out_h vcm_h itrim_h sel_hi_h sel_lo_h c0_h c1_h c2_h c3_h c4_h b_h vf_h vf_h rg_h
-+ mh1_h mh2_h mh3_h mh4_h mh5_h mh6_h gh1_h gh2_h gh3_h gh4_h gh5_h gh6_h
-+ ml1_h ml2_h ml3_h ml4_h ml5_h ml6_h gl1_h gl2_h gl3_h gl4_h gl5_h gl6_h vdd_h 0 fbcore
-xwells_h rg_h mh1_h mh2_h mh3_h mh4_h mh5_h mh6_h gh1_h gh2_h gh3_h gh4_h gh5_h gh6_h
-+ ml1_h ml2_h ml3_h ml4_h ml5_h ml6_h gl1_h gl2_h gl3_h gl4_h gl5_h gl6_h vdd_h 0 fbcore_wells
+* FEEDBACK CORE, TWO COPIES A RANGE
+* The kit's transistors change their capacitance with the sign of a drain-source voltage near
+* zero, so one copy holds out above in (p) and the other as far below it (n). in is held
+* at vcm by a zero source that reads the network's current, and another reads the current
+* into the bias block's iref pin.
+xsup_hp vdd_hp 0 supply
+xref_hp vcm_hp iref_hp vdd_hp 0 references
+viref_hp iref_hp pin_hp 0
+xbias_hp pin_hp vbn_hp itrim_hp vdd_hp 0 ibias
+vin_hp in_hp vcm_hp 0
+vout_hp out_hp vcm_hp dc {held} ac 1
+xctl_hp sel_hi_hp sel_lo_hp c0_hp c1_hp c2_hp c3_hp c4_hp b_hp vdd_hp 0 controls hi=1 code={fit_hi}
+xcore_hp in_hp out_hp vcm_hp itrim_hp sel_hi_hp sel_lo_hp c0_hp c1_hp c2_hp c3_hp c4_hp b_hp vf_hp vf_hp rg_hp
++ mh1_hp mh2_hp mh3_hp mh4_hp mh5_hp mh6_hp gh1_hp gh2_hp gh3_hp gh4_hp gh5_hp gh6_hp
++ ml1_hp ml2_hp ml3_hp ml4_hp ml5_hp ml6_hp gl1_hp gl2_hp gl3_hp gl4_hp gl5_hp gl6_hp vdd_hp 0 fbcore
+xwells_hp rg_hp mh1_hp mh2_hp mh3_hp mh4_hp mh5_hp mh6_hp gh1_hp gh2_hp gh3_hp gh4_hp gh5_hp gh6_hp
++ ml1_hp ml2_hp ml3_hp ml4_hp ml5_hp ml6_hp gl1_hp gl2_hp gl3_hp gl4_hp gl5_hp gl6_hp vdd_hp 0 fbcore_wells
 
-xsup_l vdd_l 0 supply
-xref_l vcm_l iref_l vdd_l 0 references
-viref_l iref_l pin_l 0
-xbias_l pin_l vbn_l itrim_l vdd_l 0 ibias
-vin_l in_l vcm_l 0
-vout_l out_l vcm_l dc 0 ac 1
-xctl_l sel_hi_l sel_lo_l c0_l c1_l c2_l c3_l c4_l b_l vdd_l 0 controls hi=0 code={fit_lo}
-xcore_l in_l out_l vcm_l itrim_l sel_hi_l sel_lo_l c0_l c1_l c2_l c3_l c4_l b_l vf_l vf_l rg_l
-+ mh1_l mh2_l mh3_l mh4_l mh5_l mh6_l gh1_l gh2_l gh3_l gh4_l gh5_l gh6_l
-+ ml1_l ml2_l ml3_l ml4_l ml5_l ml6_l gl1_l gl2_l gl3_l gl4_l gl5_l gl6_l vdd_l 0 fbcore
-xwells_l rg_l mh1_l mh2_l mh3_l mh4_l mh5_l mh6_l gh1_l gh2_l gh3_l gh4_l gh5_l gh6_l
-+ ml1_l ml2_l ml3_l ml4_l ml5_l ml6_l gl1_l gl2_l gl3_l gl4_l gl5_l gl6_l vdd_l 0 fbcore_wells
+xsup_hn vdd_hn 0 supply
+xref_hn vcm_hn iref_hn vdd_hn 0 references
+viref_hn iref_hn pin_hn 0
+xbias_hn pin_hn vbn_hn itrim_hn vdd_hn 0 ibias
+vin_hn in_hn vcm_hn 0
+vout_hn out_hn vcm_hn dc {-held} ac 1
+xctl_hn sel_hi_hn sel_lo_hn c0_hn c1_hn c2_hn c3_hn c4_hn b_hn vdd_hn 0 controls hi=1 code={fit_hi}
+xcore_hn in_hn out_hn vcm_hn itrim_hn sel_hi_hn sel_lo_hn c0_hn c1_hn c2_hn c3_hn c4_hn b_hn vf_hn vf_hn rg_hn
++ mh1_hn mh2_hn mh3_hn mh4_hn mh5_hn mh6_hn gh1_hn gh2_hn gh3_hn gh4_hn gh5_hn gh6_hn
++ ml1_hn ml2_hn ml3_hn ml4_hn ml5_hn ml6_hn gl1_hn gl2_hn gl3_hn gl4_hn gl5_hn gl6_hn vdd_hn 0 fbcore
+xwells_hn rg_hn mh1_hn mh2_hn mh3_hn mh4_hn mh5_hn mh6_hn gh1_hn gh2_hn gh3_hn gh4_hn gh5_hn gh6_hn
++ ml1_hn ml2_hn ml3_hn ml4_hn ml5_hn ml6_hn gl1_hn gl2_hn gl3_hn gl4_hn gl5_hn gl6_hn vdd_hn 0 fbcore_wells
+
+xsup_lp vdd_lp 0 supply
+xref_lp vcm_lp iref_lp vdd_lp 0 references
+viref_lp iref_lp pin_lp 0
+xbias_lp pin_lp vbn_lp itrim_lp vdd_lp 0 ibias
+vin_lp in_lp vcm_lp 0
+vout_lp out_lp vcm_lp dc {held} ac 1
+xctl_lp sel_hi_lp sel_lo_lp c0_lp c1_lp c2_lp c3_lp c4_lp b_lp vdd_lp 0 controls hi=0 code={fit_lo}
+xcore_lp in_lp out_lp vcm_lp itrim_lp sel_hi_lp sel_lo_lp c0_lp c1_lp c2_lp c3_lp c4_lp b_lp vf_lp vf_lp rg_lp
++ mh1_lp mh2_lp mh3_lp mh4_lp mh5_lp mh6_lp gh1_lp gh2_lp gh3_lp gh4_lp gh5_lp gh6_lp
++ ml1_lp ml2_lp ml3_lp ml4_lp ml5_lp ml6_lp gl1_lp gl2_lp gl3_lp gl4_lp gl5_lp gl6_lp vdd_lp 0 fbcore
+xwells_lp rg_lp mh1_lp mh2_lp mh3_lp mh4_lp mh5_lp mh6_lp gh1_lp gh2_lp gh3_lp gh4_lp gh5_lp gh6_lp
++ ml1_lp ml2_lp ml3_lp ml4_lp ml5_lp ml6_lp gl1_lp gl2_lp gl3_lp gl4_lp gl5_lp gl6_lp vdd_lp 0 fbcore_wells
+
+xsup_ln vdd_ln 0 supply
+xref_ln vcm_ln iref_ln vdd_ln 0 references
+viref_ln iref_ln pin_ln 0
+xbias_ln pin_ln vbn_ln itrim_ln vdd_ln 0 ibias
+vin_ln in_ln vcm_ln 0
+vout_ln out_ln vcm_ln dc {-held} ac 1
+xctl_ln sel_hi_ln sel_lo_ln c0_ln c1_ln c2_ln c3_ln c4_ln b_ln vdd_ln 0 controls hi=0 code={fit_lo}
+xcore_ln in_ln out_ln vcm_ln itrim_ln sel_hi_ln sel_lo_ln c0_ln c1_ln c2_ln c3_ln c4_ln b_ln vf_ln vf_ln rg_ln
++ mh1_ln mh2_ln mh3_ln mh4_ln mh5_ln mh6_ln gh1_ln gh2_ln gh3_ln gh4_ln gh5_ln gh6_ln
++ ml1_ln ml2_ln ml3_ln ml4_ln ml5_ln ml6_ln gl1_ln gl2_ln gl3_ln gl4_ln gl5_ln gl6_ln vdd_ln 0 fbcore
+xwells_ln rg_ln mh1_ln mh2_ln mh3_ln mh4_ln mh5_ln mh6_ln gh1_ln gh2_ln gh3_ln gh4_ln gh5_ln gh6_ln
++ ml1_ln ml2_ln ml3_ln ml4_ln ml5_ln ml6_ln gl1_ln gl2_ln gl3_ln gl4_ln gl5_ln gl6_ln vdd_ln 0 fbcore_wells
 
 * AMPLIFIER, OPEN LOOP
 * 1 GH and 1 F close the loop at dc only, so out settles near vcm and vac alone drives inn
@@ -61,10 +89,31 @@ xbuf_b out_b col_b vdd_o vbn_o vdd_o 0 bufcol
 ccol_b col_b 0 2p
 
 * CLAMP
-* in held at vcm, out driven
-vin_k in_k quiet 0
-vout_k out_k quiet dc 0 ac 1
-xclamp_k in_k out_k quiet 0 clamp
+* in held at vcm, out driven above and below it as the networks' copies
+vin_kp in_kp quiet 0
+vout_kp out_kp quiet dc {held} ac 1
+xclamp_kp in_kp out_kp quiet 0 clamp
+vin_kn in_kn quiet 0
+vout_kn out_kn quiet dc {-held} ac 1
+xclamp_kn in_kn out_kn quiet 0 clamp
+
+* CLAMP CONDUCTION
+* one copy a shift of out from vcm; the junction leakage at in is read at no shift
+vin_c0 in_c0 quiet 0
+vout_c0 out_c0 quiet 0
+xclamp_c0 in_c0 out_c0 quiet 0 clamp
+vin_c1 in_c1 quiet 0
+vout_c1 out_c1 quiet -0.45
+xclamp_c1 in_c1 out_c1 quiet 0 clamp
+vin_c2 in_c2 quiet 0
+vout_c2 out_c2 quiet -0.55
+xclamp_c2 in_c2 out_c2 quiet 0 clamp
+vin_c3 in_c3 quiet 0
+vout_c3 out_c3 quiet 0.55
+xclamp_c3 in_c3 out_c3 quiet 0 clamp
+vin_c4 in_c4 quiet 0
+vout_c4 out_c4 quiet 0.65
+xclamp_c4 in_c4 out_c4 quiet 0 clamp
 
 .control
 set num_threads=1
@@ -75,113 +124,65 @@ set numdgt=12
 * OPERATING POINT
 op
 echo model_op
-print v(vcm_o) v(inn_o) v(out_b) v(col_b) v(iref_h) i(viref_h) i(viref_l)
-
-* HELD AT THE CHANNEL'S OWN OFFSET
-* The kit's transistors change their capacitance with the sign of a drain-source voltage near
-* zero, so each network and the clamp are held where the channel's in and out sit, the clamp
-* at the hi range's. The second code and every temperature below set them again.
-let in_hi = v(in_th) - v(vcm_th)
-let out_hi = v(xchan_th.out) - v(vcm_th)
-let in_lo = v(in_tl) - v(vcm_tl)
-let out_lo = v(xchan_tl.out) - v(vcm_tl)
-print in_hi out_hi in_lo out_lo
-set in_hi = $&in_hi
-set out_hi = $&out_hi
-set in_lo = $&in_lo
-set out_lo = $&out_lo
-alter vin_h dc = $in_hi
-alter vout_h dc = $out_hi
-alter vin_l dc = $in_lo
-alter vout_l dc = $out_lo
-alter vin_k dc = $in_hi
-alter vout_k dc = $out_hi
-destroy all
+print v(vcm_o) v(inn_o) v(out_b) v(col_b) v(iref_hp) i(viref_hp) i(viref_hn) i(viref_lp) i(viref_ln)
+echo model_held
+print i(vin_hp) i(vin_hn) i(vin_lp) i(vin_ln) i(vin_kp) i(vin_kn) i(vinn_c)
+echo model_clamp 0
+print i(vin_c0)
+echo model_clamp -0.45
+print i(vin_c1)
+echo model_clamp -0.55
+print i(vin_c2)
+echo model_clamp 0.55
+print i(vin_c3)
+echo model_clamp 0.65
+print i(vin_c4)
 
 * FREQUENCY RESPONSE
 ac dec 10 0.1 100meg
-let y_hi = i(vin_h)
-let y_lo = i(vin_l)
+let y_hp = i(vin_hp)
+let y_hn = i(vin_hn)
+let y_lp = i(vin_lp)
+let y_ln = i(vin_ln)
 let a_ota = -v(out_o) / v(inn_o)
 let y_in = i(vinn_c)
 let g_buf = v(col_b)
-let y_clamp = i(vin_k)
-let zt_hi = v(col_th)
-let zt_lo = v(col_tl)
-wrdata model_ac.dat y_hi y_lo a_ota y_in g_buf y_clamp zt_hi zt_lo
+let y_kp = i(vin_kp)
+let y_kn = i(vin_kn)
+wrdata model_ac.dat y_hp y_hn y_lp y_ln a_ota y_in g_buf y_kp y_kn
 destroy all
 
-* CLAMP CONDUCTION
-* the junction leakage at in is read with out at vcm and taken off by the fit
-alter vin_k dc = 0
-foreach shift 0 -0.45 -0.55 0.55 0.65
-  alter vout_k dc = $shift
+* OTHER TEMPERATURES
+foreach celsius OTHER_CELSIUS
+  option temp=$celsius
   op
-  echo model_clamp $shift
-  print i(vin_k)
+  let vos = v(inn_o) - v(vcm_o)
+  let iptat = @b.xref_hp.bref[i]
+  echo model_temp $celsius
+  print i(viref_hp) i(viref_hn) i(viref_lp) i(viref_ln) vos iptat
+  print i(vin_hp) i(vin_hn) i(vin_lp) i(vin_ln) i(vin_kp) i(vin_kn) i(vinn_c)
+  destroy all
+  ac dec 10 0.1 10k
+  let y_hp = i(vin_hp)
+  let y_hn = i(vin_hn)
+  let y_lp = i(vin_lp)
+  let y_ln = i(vin_ln)
+  let a_ota = -v(out_o) / v(inn_o)
+  let y_kp = i(vin_kp)
+  let y_kn = i(vin_kn)
+  wrdata model_ac_{$celsius}.dat y_hp y_hn y_lp y_ln a_ota y_kp y_kn
   destroy all
 end
-alter vout_k dc = 0
 
 * NETWORKS AT A SECOND CODE
+* last, so that one reset serves; the temperature goes back to the fit's
 alterparam fit_hi = ALT_HI
 alterparam fit_lo = ALT_LO
 reset
-alter vin_h dc = $in_hi
-alter vout_h dc = $out_hi
-alter vin_l dc = $in_lo
-alter vout_l dc = $out_lo
-ac lin 1 0.1 0.1
-let g_hi = real(i(vin_h))
-let g_lo = real(i(vin_l))
+option temp=FIT_CELSIUS
+op
+let iptat = @b.xref_hp.bref[i]
 echo model_alt_code
-print g_hi g_lo
-destroy all
-
-* NETWORKS AT THE ENDS OF THE TEMPERATURE RANGE
-alterparam fit_hi = FIT_HI
-alterparam fit_lo = FIT_LO
-reset
-foreach celsius 0 70
-  option temp=$celsius
-  op
-  echo model_temp $celsius
-  print i(viref_h) i(viref_l)
-  let in_hi = v(in_th) - v(vcm_th)
-  let out_hi = v(xchan_th.out) - v(vcm_th)
-  let in_lo = v(in_tl) - v(vcm_tl)
-  let out_lo = v(xchan_tl.out) - v(vcm_tl)
-  print in_hi out_hi in_lo out_lo
-  alter vin_h dc = $&in_hi
-  alter vout_h dc = $&out_hi
-  alter vin_l dc = $&in_lo
-  alter vout_l dc = $&out_lo
-  alter vin_k dc = $&in_hi
-  alter vout_k dc = $&out_hi
-  destroy all
-  ac dec 10 0.1 10k
-  let g_hi = real(i(vin_h)[0])
-  let g_lo = real(i(vin_l)[0])
-  let iptat = @b.xref_h.bref[i]
-  print g_hi g_lo iptat
-  let y_hi = i(vin_h)
-  let y_lo = i(vin_l)
-  let a_ota = -v(out_o) / v(inn_o)
-  let y_clamp = i(vin_k)
-  wrdata model_ac_{$celsius}.dat y_hi y_lo a_ota y_clamp
-  destroy all
-end
-
-* OFFSET OVER TEMPERATURE
-* the networks and the clamp step where the channel's out - in changes sign
-foreach celsius 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70
-  option temp=$celsius
-  op
-  let offset_hi = v(xchan_th.out) - v(in_th)
-  let offset_lo = v(xchan_tl.out) - v(in_tl)
-  echo model_offset $celsius
-  print offset_hi offset_lo
-  destroy all
-end
+print i(vin_hp) i(vin_hn) i(vin_lp) i(vin_ln) iptat
 quit
 .endc

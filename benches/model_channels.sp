@@ -8,9 +8,11 @@ vb boost vss 0
 .ends model_controls
 
 * CHANNEL MODEL, ONE COPY A RANGE
+* the fixture's 1 GOhm detector shunt, which the temperature table also sets to 10 GOhm
+.param shunt=1g
 xsup_h vdd_h 0 supply
 xref_h vcm_h iref_h vdd_h 0 references
-xdet_h in_h vcm_h detector
+xdet_h in_h vcm_h detector shunt={shunt}
 idet_h vcm_h in_h dc 0 ac 1
 xctl_h sel_hi_h sel_lo_h c0_h c1_h c2_h c3_h c4_h b_h 0 model_controls hi=1 code={code_hi}
 nchan_h in_h vcm_h iref_h col_h vdd_h sel_hi_h sel_lo_h c0_h c1_h c2_h c3_h c4_h b_h vdd_h 0 aegchan
@@ -18,7 +20,7 @@ ccol_h col_h 0 2p
 
 xsup_l vdd_l 0 supply
 xref_l vcm_l iref_l vdd_l 0 references
-xdet_l in_l vcm_l detector
+xdet_l in_l vcm_l detector shunt={shunt}
 idet_l vcm_l in_l dc 0 ac 1
 xctl_l sel_hi_l sel_lo_l c0_l c1_l c2_l c3_l c4_l b_l 0 model_controls hi=0 code={code_lo}
 nchan_l in_l vcm_l iref_l col_l vdd_l sel_hi_l sel_lo_l c0_l c1_l c2_l c3_l c4_l b_l vdd_l 0 aegchan

@@ -6,10 +6,13 @@
 // ELEMENT
 // One self-referenced element: I = I0 tanh(V / 2Ut) with its MIM units across it and its
 // joint to the substrate on the far side. gleak keeps a joint defined while I0 is zero,
-// as it is at the start of an operating point.
-`define element(a, b, i0, cel, cj) \
-    I(a, b) <+ i0 * tanh(V(a, b) / (2 * ut)) + gleak * V(a, b) + cel * ddt(V(a, b)); \
-    I(b, vss) <+ cj * ddt(V(b, vss));
+// as it is at the start of an operating point. The element's capacitance steps with the
+// sign of its own voltage and the joint's with the sign of the joint against in, which is
+// that of out - in at dc, each as a charge of one voltage.
+`define element(a, b, i0, cel_minus, cel_plus, cj_minus, cj_plus) \
+    I(a, b) <+ i0 * tanh(V(a, b) / (2 * ut)) + gleak * V(a, b); \
+    I(a, b) <+ ddt(cel_minus * V(a, b) + (cel_plus - cel_minus) * ramp(V(a, b), velement)); \
+    I(b, vss) <+ ddt(cj_minus * V(b, vss) + (cj_plus - cj_minus) * ramp(V(b, in), velement));
 
 module aegpyrochannel(in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1, code2, code3, code4, boost, vdd, vss);
     inout in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1, code2, code3, code4, boost, vdd, vss;
@@ -38,27 +41,39 @@ module aegpyrochannel(in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1,
     parameter real kel_tc_hi = 0;             // 1/K
     parameter real kel_tc_lo = 0;             // 1/K
     parameter real tfit = 27;                 // C
-    parameter real cel_hi = 100e-15 from [0:inf);
-    parameter real cel_lo = 1e-12 from [0:inf);
-    parameter real cj_hi = 0 from [0:inf);
-    parameter real cj_lo = 0 from [0:inf);
+    // The kit's transistors change their capacitance with the sign of their drain-source
+    // voltage, which at dc is that of out - in in every element and in the clamp. Each
+    // capacitance has a value for either sign (minus, plus) at tfit and a drift of its own.
+    // vsign is the width of the step in out - in; each element sees a sixth of it.
+    parameter real vsign = 5e-6 from (0:inf);
+    parameter real cel_minus_hi = 100e-15 from [0:inf);
+    parameter real cel_plus_hi = 100e-15 from [0:inf);
+    parameter real cj_minus_hi = 0 from [0:inf);
+    parameter real cj_plus_hi = 0 from [0:inf);
+    parameter real cel_minus_lo = 1e-12 from [0:inf);
+    parameter real cel_plus_lo = 1e-12 from [0:inf);
+    parameter real cj_minus_lo = 0 from [0:inf);
+    parameter real cj_plus_lo = 0 from [0:inf);
+    parameter real cel_tc_minus_hi = 0;       // 1/K
+    parameter real cel_tc_plus_hi = 0;        // 1/K
+    parameter real cj_tc_minus_hi = 0;        // 1/K
+    parameter real cj_tc_plus_hi = 0;         // 1/K
+    parameter real cel_tc_minus_lo = 0;       // 1/K
+    parameter real cel_tc_plus_lo = 0;        // 1/K
+    parameter real cj_tc_minus_lo = 0;        // 1/K
+    parameter real cj_tc_plus_lo = 0;         // 1/K
     parameter real gleak = 1e-15 from [0:inf);
     parameter real gsw_on = 1e-6 from (0:inf);
     parameter real gsw_off = 1e-15 from [0:inf);
-    // The kit's transistors give each network a capacitance that steps where the channel's
-    // out - in offset changes sign, at tstep in the bench's fixture. cel and cj drift by their
-    // tc on either side and by their step across it, both relative to the value at tfit.
-    parameter real tstep_hi = 200;            // C
-    parameter real tstep_lo = 200;            // C
-    parameter real tstep_width = 1 from (0:inf);  // K
-    parameter real cel_tc_hi = 0;             // 1/K
-    parameter real cel_step_hi = 0;
-    parameter real cj_tc_hi = 0;              // 1/K
-    parameter real cj_step_hi = 0;
-    parameter real cel_tc_lo = 0;             // 1/K
-    parameter real cel_step_lo = 0;
-    parameter real cj_tc_lo = 0;              // 1/K
-    parameter real cj_step_lo = 0;
+
+    // JUNCTION LEAKAGE AT IN
+    // ileak_base + ileak exp(ileak_tc (T - tfit)) out of in, a set for each selected range
+    parameter real ileak_base_hi = 0;
+    parameter real ileak_hi = 0 from [0:inf);
+    parameter real ileak_tc_hi = 0;           // 1/K
+    parameter real ileak_base_lo = 0;
+    parameter real ileak_lo = 0 from [0:inf);
+    parameter real ileak_tc_lo = 0;           // 1/K
 
     // AMPLIFIER
     parameter real a0 = 1e4 from (0:inf);
@@ -67,6 +82,7 @@ module aegpyrochannel(in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1,
     parameter real a0_tc = 0;                 // 1/K
     parameter real fp1_tc = 0;                // 1/K
     parameter real vos = 0;
+    parameter real vos_tc = 0;                // V/K
     parameter real cin = 1e-12 from [0:inf);
     parameter real rout = 100e3 from (0:inf);
     parameter real vout_lo = 0.1;
@@ -81,12 +97,12 @@ module aegpyrochannel(in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1,
     parameter real n_down = 1.5 from (0:inf);
     parameter real von_up = 0.6;              // out - in at iclamp, out to in
     parameter real n_up = 1.5 from (0:inf);
-    // cclamp is the transcapacitance from out to in at the channel's own offset, which the
-    // kit's transistors make negative on one side of zero drain-source voltage. It steps
-    // at tstep_hi, the hi range's.
-    parameter real cclamp = 0;
-    parameter real cclamp_tc = 0;             // F/K
-    parameter real cclamp_step = 0;           // F
+    // The transcapacitance from out to in. The kit's transistors make it negative for
+    // out above in, so either value may take either sign.
+    parameter real cclamp_minus = 0;
+    parameter real cclamp_plus = 0;
+    parameter real cclamp_tc_minus = 0;       // F/K
+    parameter real cclamp_tc_plus = 0;        // F/K
 
     // COLUMN BUFFER
     parameter real gbuf = 0.84;
@@ -95,8 +111,10 @@ module aegpyrochannel(in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1,
     parameter real gcol_on = 1e-4 from (0:inf);
     parameter real gcol_off = 1e-15 from [0:inf);
 
-    real ut, code, iunit, idac, celsius, dtemp, i0_hi, i0_lo, s_hi, s_lo, s_col, s_boost, step_hi, step_lo;
-    real c_element_hi, c_joint_hi, c_element_lo, c_joint_lo, c_clamp, gain, pole1_hz;
+    real ut, code, iunit, idac, celsius, dtemp, i0_hi, i0_lo, s_hi, s_lo, s_col, s_boost;
+    real c_element_minus_hi, c_element_plus_hi, c_joint_minus_hi, c_joint_plus_hi;
+    real c_element_minus_lo, c_element_plus_lo, c_joint_minus_lo, c_joint_plus_lo;
+    real c_clamp_minus, c_clamp_plus, velement, leak_hi, leak_lo, gain, pole1_hz, offset;
     real vtarget, vmid, vhalf;
 
     analog function real level;
@@ -105,11 +123,14 @@ module aegpyrochannel(in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1,
         level = 0.5 * (1 + tanh((v - threshold) / width));
     endfunction
 
-    // zero at tfit, so every parameter keeps its fitted value there
-    analog function real step;
-        input celsius, fit, onset, width;
-        real celsius, fit, onset, width;
-        step = 0.5 * (tanh((celsius - onset) / width) - tanh((fit - onset) / width));
+    // integral of level from 0 to v, through ln cosh written so that it cannot overflow
+    analog function real ramp;
+        input v, width;
+        real v, width, u;
+        begin
+            u = abs(v / width);
+            ramp = 0.5 * (v + width * (u + ln(1 + exp(-2 * u)) - ln(2)));
+        end
     endfunction
 
     analog begin
@@ -134,42 +155,52 @@ module aegpyrochannel(in, vcm, iref, col, col_sel, sel_hi, sel_lo, code0, code1,
         i0_lo = kel_lo * (1 + kel_tc_lo * dtemp) * idac * units_lo / m_units;
 
         // TEMPERATURE DRIFT
-        step_hi = step(celsius, tfit, tstep_hi, tstep_width);
-        step_lo = step(celsius, tfit, tstep_lo, tstep_width);
-        c_element_hi = cel_hi * (1 + cel_tc_hi * dtemp + cel_step_hi * step_hi);
-        c_joint_hi = cj_hi * (1 + cj_tc_hi * dtemp + cj_step_hi * step_hi);
-        c_element_lo = cel_lo * (1 + cel_tc_lo * dtemp + cel_step_lo * step_lo);
-        c_joint_lo = cj_lo * (1 + cj_tc_lo * dtemp + cj_step_lo * step_lo);
-        c_clamp = cclamp + cclamp_tc * dtemp + cclamp_step * step_hi;
+        c_element_minus_hi = cel_minus_hi * (1 + cel_tc_minus_hi * dtemp);
+        c_element_plus_hi = cel_plus_hi * (1 + cel_tc_plus_hi * dtemp);
+        c_joint_minus_hi = cj_minus_hi * (1 + cj_tc_minus_hi * dtemp);
+        c_joint_plus_hi = cj_plus_hi * (1 + cj_tc_plus_hi * dtemp);
+        c_element_minus_lo = cel_minus_lo * (1 + cel_tc_minus_lo * dtemp);
+        c_element_plus_lo = cel_plus_lo * (1 + cel_tc_plus_lo * dtemp);
+        c_joint_minus_lo = cj_minus_lo * (1 + cj_tc_minus_lo * dtemp);
+        c_joint_plus_lo = cj_plus_lo * (1 + cj_tc_plus_lo * dtemp);
+        c_clamp_minus = cclamp_minus + cclamp_tc_minus * dtemp;
+        c_clamp_plus = cclamp_plus + cclamp_tc_plus * dtemp;
+        leak_hi = ileak_base_hi + ileak_hi * exp(ileak_tc_hi * dtemp);
+        leak_lo = ileak_base_lo + ileak_lo * exp(ileak_tc_lo * dtemp);
         gain = a0 * (1 + a0_tc * dtemp);
         pole1_hz = fp1 * (1 + fp1_tc * dtemp);
+        offset = vos + vos_tc * dtemp;
+        velement = vsign / 6;
 
         // HI NETWORK
-        `element(out, h1, i0_hi, c_element_hi, c_joint_hi)
-        `element(h1, h2, i0_hi, c_element_hi, c_joint_hi)
-        `element(h2, h3, i0_hi, c_element_hi, c_joint_hi)
-        `element(h3, h4, i0_hi, c_element_hi, c_joint_hi)
-        `element(h4, h5, i0_hi, c_element_hi, c_joint_hi)
-        `element(h5, hend, i0_hi, c_element_hi, c_joint_hi)
+        `element(out, h1, i0_hi, c_element_minus_hi, c_element_plus_hi, c_joint_minus_hi, c_joint_plus_hi)
+        `element(h1, h2, i0_hi, c_element_minus_hi, c_element_plus_hi, c_joint_minus_hi, c_joint_plus_hi)
+        `element(h2, h3, i0_hi, c_element_minus_hi, c_element_plus_hi, c_joint_minus_hi, c_joint_plus_hi)
+        `element(h3, h4, i0_hi, c_element_minus_hi, c_element_plus_hi, c_joint_minus_hi, c_joint_plus_hi)
+        `element(h4, h5, i0_hi, c_element_minus_hi, c_element_plus_hi, c_joint_minus_hi, c_joint_plus_hi)
+        `element(h5, hend, i0_hi, c_element_minus_hi, c_element_plus_hi, c_joint_minus_hi, c_joint_plus_hi)
         I(hend, in) <+ (gsw_off + gsw_on * s_hi) * V(hend, in);
 
         // LO NETWORK
-        `element(out, l1, i0_lo, c_element_lo, c_joint_lo)
-        `element(l1, l2, i0_lo, c_element_lo, c_joint_lo)
-        `element(l2, l3, i0_lo, c_element_lo, c_joint_lo)
-        `element(l3, l4, i0_lo, c_element_lo, c_joint_lo)
-        `element(l4, l5, i0_lo, c_element_lo, c_joint_lo)
-        `element(l5, lend, i0_lo, c_element_lo, c_joint_lo)
+        `element(out, l1, i0_lo, c_element_minus_lo, c_element_plus_lo, c_joint_minus_lo, c_joint_plus_lo)
+        `element(l1, l2, i0_lo, c_element_minus_lo, c_element_plus_lo, c_joint_minus_lo, c_joint_plus_lo)
+        `element(l2, l3, i0_lo, c_element_minus_lo, c_element_plus_lo, c_joint_minus_lo, c_joint_plus_lo)
+        `element(l3, l4, i0_lo, c_element_minus_lo, c_element_plus_lo, c_joint_minus_lo, c_joint_plus_lo)
+        `element(l4, l5, i0_lo, c_element_minus_lo, c_element_plus_lo, c_joint_minus_lo, c_joint_plus_lo)
+        `element(l5, lend, i0_lo, c_element_minus_lo, c_element_plus_lo, c_joint_minus_lo, c_joint_plus_lo)
         I(lend, in) <+ (gsw_off + gsw_on * s_lo) * V(lend, in);
 
         // CLAMP
         I(in, out) <+ iclamp * limexp((V(vcm, out) - von_down) / (n_down * ut)) * (1 - limexp(-V(in, out) / ut));
         I(out, in) <+ iclamp * limexp((V(out, in) - von_up) / (n_up * ut)) * (1 - limexp(-V(out, in) / ut));
-        I(in, out) <+ c_clamp * ddt(V(in, out));
+        I(out, in) <+ ddt(c_clamp_minus * V(out, in) + (c_clamp_plus - c_clamp_minus) * ramp(V(out, in), vsign));
+
+        // LEAKAGE
+        I(in, vss) <+ (s_hi * leak_hi + (1 - s_hi) * leak_lo) * (1 - limexp(-V(in, vss) / ut));
 
         // AMPLIFIER
         // two poles on normalised nodes of 1 ohm, then a soft limit to the output swing
-        I(pole1, vss) <+ V(pole1, vss) - gain * (V(vcm, in) + vos);
+        I(pole1, vss) <+ V(pole1, vss) - gain * (V(vcm, in) + offset);
         I(pole1, vss) <+ ddt(V(pole1, vss)) / (`M_TWO_PI * pole1_hz);
         I(pole2, vss) <+ V(pole2, pole1);
         I(pole2, vss) <+ ddt(V(pole2, vss)) / (`M_TWO_PI * fp2);

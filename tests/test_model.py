@@ -78,94 +78,147 @@ def test_temperature_coefficient(slope):
     assert model.temperature_coefficient(points, 27) == pytest.approx(slope)
 
 
-def test_temperature_coefficient_needs_the_fit_temperature():
+@pytest.mark.parametrize("slope", [1.2e-17, -1.6e-6])
+def test_temperature_coefficient_in_the_value_unit_crosses_zero(slope):
+    points = {t: 0.3 * slope * 27 + slope * (t - 27) for t in (70, 27, 0)}
+    assert model.temperature_coefficient(points, 27, relative=False) == pytest.approx(slope)
+    assert model.temperature_coefficient(points, 70, relative=False) == pytest.approx(slope)
+
+
+@pytest.mark.parametrize("points", [{0: 1.0, 70: 1.1}, {27: 0.0, 70: 1e-15}, {27: 1.0}, {27: 1.0, 70: float("nan")}])
+def test_temperature_coefficient_refuses(points):
     with pytest.raises(MeasurementError):
-        model.temperature_coefficient({0: 1.0, 70: 1.1}, 27)
+        model.temperature_coefficient(points, 27)
 
 
-# TEMPERATURE DRIFT
+# JUNCTION LEAKAGE
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_offset_crossing_interpolates(sign):
-    offsets = {0: -2e-3 * sign, 60: -1e-3 * sign, 70: 3e-3 * sign, 27: -2.5e-3 * sign}
-    assert model.offset_crossing(offsets) == pytest.approx(62.5)
+@pytest.mark.parametrize("celsius, others", [(27, (0, 70)), (0, (27, 70)), (70, (0, 27))])
+def test_leakage_fit_recovers_base_and_exponential(celsius, others):
+    current = lambda t: 6.2e-15 + 3.6e-15 * math.exp(0.113 * (t - celsius))
+    points = {t: current(t) for t in (celsius, *others)}
+    base, leak, rate = model.leakage_fit(points, celsius)
+    assert base == pytest.approx(6.2e-15, rel=1e-6)
+    assert leak == pytest.approx(3.6e-15, rel=1e-6)
+    assert rate == pytest.approx(0.113, rel=1e-6)
 
 
-def test_offset_of_one_sign_has_no_crossing():
-    assert model.offset_crossing({0: -2e-3, 27: -2.5e-3, 70: -1e-4}) is None
+def test_leakage_fit_tells_a_doubled_rate():
+    points = {t: 6.2e-15 + 3.6e-15 * math.exp(0.226 * (t - 27)) for t in (0, 27, 70)}
+    assert model.leakage_fit(points, 27)[2] == pytest.approx(0.226, rel=1e-6)
 
 
-@pytest.mark.parametrize("offsets", [{27: 1e-3}, {0: 1e-3, 40: -1e-3, 70: 1e-3}, {0: 1e-3, 70: float("nan")}])
-def test_offset_crossing_refuses_what_it_cannot_place(offsets):
+@pytest.mark.parametrize("points", [
+    {0: 6e-15, 27: 1e-14},
+    {0: 6e-15, 27: 1e-14, 70: 1e-14},
+    {0: 4.7e-13, 27: 1e-14, 70: 6e-15},
+    {0: 0.0, 27: 2e-14, 70: 3e-14},
+    {0: 6e-15, 27: 1e-14, 70: float("inf")},
+    {0: 6e-15, 35: 1e-14, 70: 4.7e-13},
+])
+def test_leakage_fit_refuses(points):
     with pytest.raises(MeasurementError):
-        model.offset_crossing(offsets)
+        model.leakage_fit(points, 27)
 
 
-def test_step_is_zero_at_the_fit_and_whole_across_the_onset():
-    assert model.step(27, 27, 65, 1.0) == 0
-    assert model.step(80, 27, 65, 1.0) == pytest.approx(1, abs=1e-6)
-    assert model.step(0, 40, 20, 1.0) == pytest.approx(-1, abs=1e-6)
-    assert model.step(65, 27, 65, 1.0) == pytest.approx(0.5, abs=1e-6)
-    with pytest.raises(MeasurementError):
-        model.step(30, 27, 65, 0.0)
+def test_held_blocks_split_conductance_and_leakage():
+    g_hi, g_lo, leak_core, leak_clamp, leak_ota = 8.4e-11, 8.4e-10, 4e-15, 3e-15, 1e-15
+    held = modelbench.HELD
+    currents = [g_hi * held - leak_core, -g_hi * held - leak_core, g_lo * held - 2 * leak_core,
+                -g_lo * held - 2 * leak_core, 1e-17 - leak_clamp, -1e-17 - leak_clamp, -leak_ota]
+    conductance, leakage = modelbench.held_blocks(currents)
+    assert conductance == pytest.approx({"hi": g_hi, "lo": g_lo}, rel=1e-9)
+    assert leakage["hi"] == pytest.approx(leak_core + leak_clamp + leak_ota, rel=1e-9)
+    assert leakage["lo"] == pytest.approx(2 * leak_core + leak_clamp + leak_ota, rel=1e-9)
 
 
-@pytest.mark.parametrize("onset", [65.0, 12.0])
-def test_drift_fit_recovers_slope_and_step(onset):
-    value = lambda t: 2.3e-13 * (1 + 4e-4 * (t - 27) - 0.03 * model.step(t, 27, onset, 1.0))
-    points = {t: value(t) for t in (0, 27, 70)}
-    tc, jump = model.drift_fit(points, 27, onset)
-    assert tc == pytest.approx(4e-4, rel=1e-6)
-    assert jump == pytest.approx(-0.03, rel=1e-6)
+def test_held_blocks_with_swapped_copies_fail():
+    held = modelbench.HELD
+    currents = [-8.4e-11 * held, 8.4e-11 * held, 8.4e-10 * held, -8.4e-10 * held, 0.0, 0.0, 0.0]
+    with pytest.raises(MeasurementError, match="hi network"):
+        modelbench.held_blocks(currents)
 
 
-def test_drift_fit_in_the_value_unit_crosses_zero():
-    value = lambda t: 0.8e-15 + 1.2e-17 * (t - 27) - 2.2e-15 * model.step(t, 27, 65, 1.0)
-    points = {t: value(t) for t in (70, 27, 0)}
-    tc, jump = model.drift_fit(points, 27, 65, relative=False)
-    assert tc == pytest.approx(1.2e-17, rel=1e-6)
-    assert jump == pytest.approx(-2.2e-15, rel=1e-6)
-    assert value(70) < 0
+@pytest.mark.parametrize("celsius, others", [(27, [0, 70]), (0, [27, 70]), (70, [0, 27]), (50, [0, 27])])
+def test_other_temperatures(celsius, others):
+    assert modelbench.other_celsius(celsius) == others
 
 
-def test_drift_fit_without_onset_is_one_slope():
-    points = {t: 1.5 * (1 + 2e-3 * (t - 27)) for t in (0, 27, 70)}
-    assert model.drift_fit(points, 27) == pytest.approx((2e-3, 0.0))
-
-
-def test_drift_fit_with_the_fit_at_an_end_puts_the_change_in_the_step():
-    points = {0: 1.0, 70: 1.1}
-    tc, jump = model.drift_fit(points, 0, 40)
-    assert tc == 0
-    assert jump == pytest.approx(0.1, rel=1e-6)
-
-
-@pytest.mark.parametrize("points", [{0: 1.0, 70: 1.1}, {27: 0.0, 70: 1e-15}, {27: 1.0}])
-def test_drift_fit_refuses(points):
-    with pytest.raises(MeasurementError):
-        model.drift_fit(points, 27)
-
-
-def test_offset_onsets_from_the_printed_grid():
-    text = "".join(f"model_offset {t}\noffset_hi = {v_hi:e}\noffset_lo = {v_lo:e}\n"
-                   for t, v_hi, v_lo in ((0, -2e-3, -2e-4), (35, -2.5e-3, 1e-4), (70, 2e-3, 7e-4)))
-    onsets = modelbench.offset_onsets(modelbench.parse_sections(text))
-    assert onsets["hi"] == pytest.approx(35 + 35 * 2.5 / 4.5)
-    assert onsets["lo"] == pytest.approx(35 * 2 / 3)
-
-
-def test_offset_onsets_need_the_ends():
-    text = "model_offset 0\noffset_hi = -2e-3\noffset_lo = -2e-4\nmodel_offset 35\noffset_hi = 1e-3\noffset_lo = 1e-4\n"
-    with pytest.raises(MeasurementError, match="70 C"):
-        modelbench.offset_onsets(modelbench.parse_sections(text))
-    with pytest.raises(MeasurementError, match="no temperature"):
-        modelbench.offset_onsets(modelbench.parse_sections("model_offset warm\noffset_hi = 1\noffset_lo = 1\n"))
+def test_block_responses_at_either_sign():
+    vectors = {}
+    for letter, c_element in (("p", 2.3e-13), ("n", 2.2e-13)):
+        vectors[f"y_h{letter}"] = model.ladder_admittance(GRID, 2e9, c_element, 2e-14)
+        vectors[f"y_l{letter}"] = model.ladder_admittance(GRID, 2e8, 10 * c_element, 5e-14)
+    vectors["y_kp"] = 3e-15 + 2j * math.pi * GRID * -0.3e-15
+    vectors["y_kn"] = 3e-15 + 2j * math.pi * GRID * 0.8e-15
+    networks, clamp = modelbench.block_responses(GRID, vectors)
+    assert networks["hi"]["plus"][1] == pytest.approx(2.3e-13, rel=0.01)
+    assert networks["hi"]["minus"][1] == pytest.approx(2.2e-13, rel=0.01)
+    assert networks["lo"]["plus"][1] == pytest.approx(2.3e-12, rel=0.01)
+    assert clamp == pytest.approx({"plus": -0.3e-15, "minus": 0.8e-15}, rel=1e-6)
 
 
 def test_clamp_capacitance_keeps_its_sign():
     for capacitance in (0.8e-15, -0.9e-15):
         y = 3e-15 + 2j * math.pi * GRID * capacitance
         assert modelbench.clamp_capacitance(GRID, y) == pytest.approx(capacitance, rel=1e-6)
+
+
+# OFFSET SWEEP
+
+def offset_text(step_at=0, order=1, values=None):
+    lines = []
+    for microvolts in modelbench.OFFSET_MICROVOLTS:
+        taken = 1.0 if microvolts * order > step_at * order else 0.0
+        hi = 1.0e-14 + 0.07e-14 * taken
+        lo = 1.2e-13 + 0.07e-13 * (microvolts > 0)
+        clamp = 1.05e-15 - 1.5e-15 * (microvolts >= 0)
+        lines += [f"model_offset {microvolts}u", f"c_hi = {hi:e}", f"c_lo = {lo:e}", f"c_clamp = {clamp:e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_offset_fractions_place_each_step():
+    rows = dict(modelbench.offset_fractions(modelbench.parse_sections(offset_text(step_at=-15))))
+    assert rows[-20]["hi"] == 0 and rows[-10]["hi"] == pytest.approx(1)
+    assert rows[0]["lo"] == 0 and rows[5]["lo"] == pytest.approx(1)
+    assert rows[-5]["clamp"] == 0 and rows[0]["clamp"] == pytest.approx(1)
+
+
+def test_offset_fractions_of_a_falling_step_still_run_from_0_to_1():
+    rows = dict(modelbench.offset_fractions(modelbench.parse_sections(offset_text(step_at=15, order=-1))))
+    assert rows[-40]["hi"] == 0 and rows[10]["hi"] == 0 and rows[20]["hi"] == pytest.approx(1)
+
+
+def test_offset_fractions_refuse_a_missing_or_flat_sweep():
+    text = offset_text()
+    with pytest.raises(MeasurementError, match="no section"):
+        modelbench.offset_fractions(modelbench.parse_sections(text.replace("model_offset 40u", "model_offset 45u")))
+    flat = "".join(f"model_offset {uv}u\nc_hi = 1e-14\nc_lo = 1e-13\nc_clamp = 1e-15\n" for uv in modelbench.OFFSET_MICROVOLTS)
+    with pytest.raises(MeasurementError, match="no step"):
+        modelbench.offset_fractions(modelbench.parse_sections(flat))
+
+
+def test_offset_table_sets_the_card_beside_the_transistors():
+    rows = modelbench.offset_fractions(modelbench.parse_sections(offset_text()))
+    text = modelbench.format_offsets(rows, 5e-6)
+    assert "vsign = 5 uV" in text
+    line = next(line for line in text.splitlines() if line.startswith("5 "))
+    assert line.split()[-1] == f"{0.5 * (1 + math.tanh(1.0)):.2f}"
+
+
+def test_card_value(tmp_path):
+    card = tmp_path / "card.sp"
+    card.write_text(".model aegchan aegpyrochannel\n+ vsign=5e-06\n+ vsign_other=1\n")
+    assert modelbench.card_value(card, "vsign") == 5e-6
+    card.write_text(".model aegchan aegpyrochannel\n+ vsign=5e-0x6\n")
+    with pytest.raises(MeasurementError, match="no vsign"):
+        modelbench.card_value(card, "vsign")
+
+
+def test_offset_deck_holds_the_blocks_and_sweeps():
+    text = modelbench.offset_deck("header.spice", "cells.spice")
+    assert f"held={modelbench.HELD:g}" in text and "HELD" not in text and "OFFSET_STEPS" not in text
+    assert text.count(".control") == 1 and "foreach offset -40u -30u" in text
 
 
 # AMPLIFIER
@@ -254,6 +307,20 @@ def test_missing_value_fails():
         modelbench.need(sections, "op", None, ["a"])
 
 
+def test_reference_is_read():
+    assert modelbench.parse_reference("model_reference\nzt_hi = 9.97e9\nzt_lo = 9.94e8\n") == {"hi": 9.97e9, "lo": 9.94e8}
+    with pytest.raises(MeasurementError):
+        modelbench.parse_reference("model_reference\nzt_hi = 9.97e9\nzt_lo = -9.94e8\n")
+
+
+def test_blocks_deck_sets_its_temperatures_and_offset():
+    text = modelbench.blocks_deck("header.spice", "cells.spice", 13, 15, 0.0)
+    assert "foreach celsius 27 70" in text and "option temp=0" in text
+    assert "alterparam fit_hi = 21" in text and "alterparam fit_lo = 23" in text
+    assert f"held={modelbench.HELD:g}" in text
+    assert not any(token in text for token in ("ALT_", "OTHER_CELSIUS", "FIT_CELSIUS", "=HELD"))
+
+
 def test_match_takes_the_magnitude_of_either_sign():
     found = modelbench.match_pct({"hi": 1.03e10, "lo": 0.96e9}, {"hi": 1e10, "lo": 1e9})
     assert found["hi"] == pytest.approx(3.0)
@@ -319,22 +386,32 @@ def test_reference_current_off_ptat_fails(measured):
 
 # TEMPERATURE TABLE
 
-TYPICAL = [("typical", 13, 13)]
+TYPICAL = [("typical", 13, 13, "10g")]
+POINT_0_100 = (1.009172673e10, 1.003176460e9)
+POINT_70_1000 = (7.827372577e9, 7.247752429e8, "7.827372577e+09", "7.247752429e+08")
+
+
+def test_cases_cover_every_shunt_typical_first():
+    cases = modelbench.table_cases(13, 15)
+    assert cases[0] == ("typical", 13, 15, "1g")
+    assert [case[3] for case in cases] == ["1g"] * 3 + ["10g"] * 3
+    assert ("28", 28, 28, "10g") in cases
 
 
 def test_points_are_read_from_ngspice():
     points = modelbench.parse_points((CASES / "model_points.log").read_text(), TYPICAL)
     assert len(points) == len(modelbench.TABLE_CELSIUS) * len(modelbench.TABLE_HZ)
-    assert points[("typical", 0, 100)] == {"hi": 1.014701768e10, "lo": 9.942999521e8}
-    assert points[("typical", 70, 1000)] == {"hi": 5.219982399e9, "lo": 6.161793563e8}
+    assert points[("typical", "10g", 0, 100)] == {"hi": POINT_0_100[0], "lo": POINT_0_100[1]}
+    assert points[("typical", "10g", 70, 1000)] == {"hi": POINT_70_1000[0], "lo": POINT_70_1000[1]}
 
 
 @pytest.mark.parametrize("change, match", [
-    (("model_point typical 70 1000\nzt_hi = 5.219982399e+09\nzt_lo = 6.161793563e+08\n", ""), "lack a value"),
-    (("zt_lo = 6.161793563e+08", "zt_lo = 6.16179x563e+08"), "not a number"),
-    (("zt_lo = 6.161793563e+08", "zt_lo = -6.161793563e+08"), "no transimpedance"),
-    (("model_point typical 60 100", "model_point typical 0 100"), "twice"),
-    (("model_point typical 60 100", "model_point typical sixty 100"), "whole temperature"),
+    ((f"model_point typical 10g 70 1000\nzt_hi = {POINT_70_1000[2]}\nzt_lo = {POINT_70_1000[3]}\n", ""), "lack a value"),
+    ((f"zt_lo = {POINT_70_1000[3]}", f"zt_lo = {POINT_70_1000[3].replace('.', 'x', 1)}"), "not a number"),
+    ((f"zt_lo = {POINT_70_1000[3]}", f"zt_lo = -{POINT_70_1000[3]}"), "no transimpedance"),
+    (("model_point typical 10g 60 100", "model_point typical 10g 0 100"), "twice"),
+    (("model_point typical 10g 60 100", "model_point typical 10g sixty 100"), "whole temperature"),
+    (("model_point typical 10g 60 100", "model_point typical 1g 60 100"), "lack a value"),
 ])
 def test_garbled_points_fail(change, match):
     text = (CASES / "model_points.log").read_text()
@@ -343,40 +420,47 @@ def test_garbled_points_fail(change, match):
         modelbench.parse_points(text.replace(change[0], change[1]), TYPICAL)
 
 
-def synthetic_points(scale_hi=1.0, scale_lo=1.0):
-    return {("typical", t, hz): {"hi": 1e10 * scale_hi, "lo": 1e9 * scale_lo}
+def synthetic_points(scale_hi=1.0, scale_lo=1.0, shunt="10g"):
+    return {("typical", shunt, t, hz): {"hi": 1e10 * scale_hi, "lo": 1e9 * scale_lo}
             for t in modelbench.TABLE_CELSIUS for hz in modelbench.TABLE_HZ}
 
 
 def test_rows_take_model_against_transistors():
     rows = modelbench.table_rows(synthetic_points(), synthetic_points(1.03, 0.99), TYPICAL)
-    hi = [row for row in rows if row[2] == "hi"]
-    lo = [row for row in rows if row[2] == "lo"]
-    assert all(row[7] == pytest.approx(3.0) and not row[8] for row in hi)
-    assert all(row[7] == pytest.approx(-1.0) and row[8] for row in lo)
-    assert modelbench.table_rows(synthetic_points(), synthetic_points(0.5), TYPICAL)[0][7] == pytest.approx(-50.0)
+    hi = [row for row in rows if row[3] == "hi"]
+    lo = [row for row in rows if row[3] == "lo"]
+    assert all(row[0] == "10g" for row in rows)
+    assert all(row[8] == pytest.approx(3.0) and not row[9] for row in hi)
+    assert all(row[8] == pytest.approx(-1.0) and row[9] for row in lo)
+    assert modelbench.table_rows(synthetic_points(), synthetic_points(0.5), TYPICAL)[0][8] == pytest.approx(-50.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_row_by_magnitude_in_either_order(order):
-    rows = [(0, 100, "hi", 13, "typical", 1e10, 1e10, -2.5, False), (70, 1000, "lo", 5, "5", 1e9, 1e9, 1.5, True)]
-    assert modelbench.worst_row(rows[::order])[7] == -2.5
+    rows = [("1g", 0, 100, "hi", 13, "typical", 1e10, 1e10, -2.5, False),
+            ("10g", 70, 1000, "lo", 5, "5", 1e9, 1e9, 1.5, True)]
+    assert modelbench.worst_row(rows[::order])[8] == -2.5
     with pytest.raises(MeasurementError):
         modelbench.worst_row([])
 
 
-def test_table_marks_its_misses():
-    rows = modelbench.table_rows(synthetic_points(), synthetic_points(1.03, 0.99), TYPICAL)
-    text = modelbench.format_table(rows, "title")
+def test_table_marks_its_misses_and_the_worst_of_each_shunt():
+    cases = [("typical", 13, 13, "1g"), ("typical", 13, 13, "10g")]
+    transistors = {**synthetic_points(shunt="1g"), **synthetic_points(shunt="10g")}
+    modelled = {**synthetic_points(1.03, 0.99, shunt="1g"), **synthetic_points(1.005, 0.97, shunt="10g")}
+    text = modelbench.format_table(modelbench.table_rows(transistors, modelled, cases), "title")
     assert text.splitlines()[0] == "title"
-    assert text.count("MISSED") == len(modelbench.TABLE_CELSIUS) * len(modelbench.TABLE_HZ)
-    assert "worst at 70 C: +3.00 %" in text
+    assert text.count("MISSED") == 2 * len(modelbench.TABLE_CELSIUS) * len(modelbench.TABLE_HZ)
+    assert "worst at 1g, 70 C: +3.00 %" in text and "worst at 10g, 70 C: -3.00 % at 100 Hz, lo" in text
+    assert "worst at 1g: +3.00 % at 0 C, 100 Hz, hi, code 13; 10 of 20 points miss the aim" in text
+    assert "worst at 10g: -3.00 % at 0 C, 100 Hz, lo, code 13; 10 of 20 points miss the aim" in text
 
 
 def test_control_runs_every_case():
-    text = modelbench.table_control([("typical", 13, 15), ("5", 5, 5)], "col_th", "col_tl")
+    text = modelbench.table_control([("typical", 13, 15, "1g"), ("5", 5, 5, "10g")], "col_th", "col_tl")
     assert text.count("alterparam code_hi = 13") == 1 and text.count("alterparam code_lo = 15") == 1
-    assert "echo model_point typical $celsius $hz" in text and "abs(v(col_tl))" in text
+    assert text.count("alterparam shunt = 10g") == 1 and text.count("alterparam shunt = 1g") == 1
+    assert "echo model_point typical 1g $celsius $hz" in text and "abs(v(col_tl))" in text
     assert "TABLE_" not in text
 
 
