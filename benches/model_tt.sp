@@ -2,32 +2,41 @@
 .model aegchan aegpyrochannel
 + tfit=27
 + riref=647259.086
-+ tstep_width=1
-+ tstep_hi=65.0599261
-+ tstep_lo=59.4691214
-+ dac_base=24.0396138
-+ kel_hi=1.02041079
-+ kel_tc_hi=0.000166011701
-+ cel_hi=2.29249156e-13
-+ cel_tc_hi=-1.11717333e-05
-+ cel_step_hi=0.00547670531
-+ cj_hi=2.49098796e-14
-+ cj_tc_hi=-7.57033505e-05
-+ cj_step_hi=-0.0220541228
-+ kel_lo=1.0199577
-+ kel_tc_lo=0.000117324001
-+ cel_lo=1.30282095e-12
-+ cel_tc_lo=-1.87784965e-05
-+ cel_step_lo=0.0106661745
-+ cj_lo=5.40088717e-14
-+ cj_tc_lo=0.000155078295
-+ cj_step_lo=-0.115599392
++ vsign=5e-06
++ dac_base=24.0411898
++ kel_hi=1.02051635
++ kel_tc_hi=0.000141307258
++ cel_minus_hi=1.24398089e-13
++ cel_tc_minus_hi=-2.83894061e-05
++ cj_minus_hi=1.1323187e-14
++ cj_tc_minus_hi=-4.03802051e-05
++ cel_plus_hi=1.25235803e-13
++ cel_tc_plus_hi=-9.3710181e-07
++ cj_plus_hi=1.07628989e-14
++ cj_tc_plus_hi=-0.000330305555
++ kel_lo=1.02133937
++ kel_tc_lo=0.000104565992
++ cel_minus_lo=9.55907231e-13
++ cel_tc_minus_lo=-2.56162017e-05
++ cj_minus_lo=4.11642834e-14
++ cj_tc_minus_lo=0.000270708293
++ cel_plus_lo=9.66696435e-13
++ cel_tc_plus_lo=2.05643009e-05
++ cj_plus_lo=3.59451517e-14
++ cj_tc_plus_lo=-0.000507673227
++ ileak_base_hi=6.1705146e-15
++ ileak_hi=3.60539927e-15
++ ileak_tc_hi=0.11297055
++ ileak_base_lo=4.74135016e-15
++ ileak_lo=4.95694839e-15
++ ileak_tc_lo=0.120925555
 + a0=15011.8131
-+ a0_tc=5.74209005e-05
++ a0_tc=5.74208987e-05
 + fp1=617.808959
 + fp1_tc=0.00195198038
 + fp2=31358461.1
 + vos=-0.000222493693
++ vos_tc=-1.56904906e-06
 + cin=1.13949245e-12
 + gbuf=0.844150249
 + vbuf=-0.00234207703
@@ -35,6 +44,7 @@
 + n_down=1.33437666
 + von_up=0.576583906
 + n_up=1.50766847
-+ cclamp=8.13767438e-16
-+ cclamp_tc=1.22329671e-17
-+ cclamp_step=-2.24635885e-15
++ cclamp_minus=7.73541439e-16
++ cclamp_tc_minus=1.78574605e-17
++ cclamp_plus=-3.03903054e-16
++ cclamp_tc_plus=-1.04655471e-17
