@@ -140,8 +140,9 @@ review-swing: rtl
 	  cat $$out.log; echo; $(PYTHON) -m aegpyro.transfer $$out; } > doc/review/swing.txt && cat doc/review/swing.txt
 
 # The card of benches/model_tt.sp against the transistors of a model bench run at tt, at
-# 0 to 70 C, 100 Hz and 1 kHz, both ranges, the typical codes and codes 5 and 28. The table
-# keeps its misses.
+# 0 to 70 C, 100 Hz and 1 kHz, both ranges, the typical codes and codes 5 and 28, with the
+# detector shunt at 1 and 10 GOhm, then the held blocks' capacitance step against out - in.
+# The table keeps its misses.
 review-model-temperature: rtl extract model
 	@mkdir -p doc/review $(BUILD); out=$(BUILD)/review-model-temperature; \
 	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out $$out > $$out.log 2>&1 || { cat $$out.log; exit 1; }; \
