@@ -54,7 +54,7 @@ check: test signoff
 # WHOLE CHANNEL AT TT
 tt: rtl extract model
 	@set -e; for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt > $(BUILD)/tt_$$bench.log 2>&1 || { cat $(BUILD)/tt_$$bench.log; exit 1; }; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 > $(BUILD)/tt_$$bench.log 2>&1 || { cat $(BUILD)/tt_$$bench.log; exit 1; }; \
 	  grep -v '^row ' $(BUILD)/tt_$$bench.log; done; \
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 > $(BUILD)/tt_trim.log 2>&1 || { cat $(BUILD)/tt_trim.log; exit 1; }; \
 	grep -v '^row ' $(BUILD)/tt_trim.log
@@ -64,7 +64,7 @@ tt: rtl extract model
 datasheet: rtl extract model
 	@mkdir -p $(BUILD)/datasheet
 	@printf '%s\n' ac noise chop range 'recover --at shunt=10g --at sign=1 --at after=1' model | \
-	xargs -P 2 -I {} sh -c 'set -- {}; $(SIGNOFF) sim $(CONFIG) "$$@" --corner tt -j 1 --out $(BUILD)/datasheet/$$1 \
+	xargs -P 2 -I {} sh -c 'set -- {}; $(SIGNOFF) sim $(CONFIG) "$$@" --corner tt --samples 0 -j 1 --out $(BUILD)/datasheet/$$1 \
 	  > $(BUILD)/datasheet/$$1.log 2>&1 || { cat $(BUILD)/datasheet/$$1.log; exit 255; }'
 	@$(MAKE) --no-print-directory model-sweep
 	$(PYTHON) -m aegpyro.plots --runs $(BUILD)/datasheet

@@ -25,11 +25,13 @@ def run_folder(runs, bench, corner="tt"):
 
     Both `--out runs/BENCH` (runs/BENCH/spec/BENCH/CORNER) and the default output folders
     (runs/NAME/spec/BENCH/CORNER) are searched. A corner run with --at has its values after
-    the corner's name (tt_shunt_10g), and is taken like the plain one.
+    the corner's name (tt_shunt_10g), and is taken like the plain one. A mismatch sample
+    (tt_sample_3) is another die, never the nominal one, and is left out.
     """
     runs = Path(runs)
     found = [path for pattern in (f"spec/{bench}/{corner}", f"*/spec/{bench}/{corner}")
-             for path in list(runs.glob(pattern)) + list(runs.glob(pattern + "_*")) if path.is_dir()]
+             for path in list(runs.glob(pattern)) + list(runs.glob(pattern + "_*"))
+             if path.is_dir() and not path.name.startswith(f"{corner}_sample_")]
     if not found:
         raise MeasurementError(f"{runs}: no {corner} run of {bench}; run signoff sim with --out {runs / bench}")
     return max(found, key=lambda path: (path.stat().st_mtime, str(path)))

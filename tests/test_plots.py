@@ -37,6 +37,14 @@ def test_run_folder_takes_the_newest(tmp_path, newer):
     assert plots.run_folder(tmp_path, "ac") == paths[newer]
 
 
+def test_run_folder_leaves_out_mismatch_samples(tmp_path):
+    nominal = make_run(tmp_path, "ac", "spec", "ac", "tt")
+    sample = make_run(tmp_path, "ac", "spec", "ac", "tt_sample_7")
+    os.utime(nominal, (1_000_000, 1_000_000))
+    os.utime(sample, (2_000_000, 2_000_000))
+    assert plots.run_folder(tmp_path, "ac") == nominal
+
+
 def test_run_folder_missing(tmp_path):
     make_run(tmp_path, "ac", "spec", "ac", "ss_cold")
     make_run(tmp_path, "noise", "spec", "noise", "tt")
