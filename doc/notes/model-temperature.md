@@ -18,7 +18,9 @@ Result (the model temperature review table, written by make review-model-tempera
 | before, step in temperature | -2.29 % (60 C, 1 kHz, lo, code 5) | 1 of 60 | -7.55 % (60 C, 1 kHz, hi, code 5) | 10 of 60 |
 | after, step with the sign of out - in | +1.51 % (60 C, 1 kHz, hi, code 13) | 0 of 60 | +1.55 % (70 C, 1 kHz, hi, code 5) | 0 of 60 |
 
-The "before" row is the earlier model bench refitted at tt on the current core, with its card run through the same table decks. The model rows stay met: model_hi and model_lo read 0.08 and 0.02 % at tt, 0.09 and 0.02 % at ss_cold, and 0.75 and 0.05 % at ff_hot (signoff sim, extracted core).
+The "before" row is the earlier model bench refitted at tt on the redrawn core, with its card run through the same table decks. Both rows were run before the OTA's input pair moved its well to the tail. The model rows stay met: model_hi and model_lo read 0.08 and 0.02 % at tt, 0.09 and 0.02 % at ss_cold, and 0.75 and 0.05 % at ff_hot (signoff sim, extracted core, same design).
+
+With the OTA's well on its tail the card was refitted at tt and the table rerun (doc/review/model_temperature.txt). One point of 120 now misses the aim: -2.25 % at 60 C, 1 kHz, lo, code 5, with the 1 GOhm shunt. The worst point is +1.00 % at 27 C and -0.79 % at 70 C with 1 GOhm, and -1.59 % (0 C, 1 kHz, hi, code 5) with 10 GOhm. The new OTA offset moves the lo range's sign change close to 60 C, where the model sits up to one step from the transistors, as described below. The miss stays in the table.
 
 What is left: the clamp's capacitance also moves with out - in over millivolts on either side of its step, and the model holds it at its values at ±3 mV. The largest errors that remain, at 1 kHz in hi, come from there. The hi network's staircase is wider than vsign, so near its own sign change the model may sit up to one step from the transistors.
 
