@@ -70,7 +70,7 @@ Review of the plan
        shields; bandwidth taken from the full response.
      - ``make review-r5`` (effective Cf and R of each network); ac and loop in CI at every
        corner
-     - Met. Effective Cf 21.3 to 31.2 fF (hi) and 151 to 202 fF (lo) over tt, ss_cold and ff_hot (``make review-r5``, extracted core); at the crossings bw_hi spans 525 to 882 Hz and bw_lo 665 to 988 Hz, and pm_hi and pm_lo 88.8 to 94.9 deg (``make review-crossings``).
+     - Met. On the redrawn core of B1 the effective Cf is 11.6 to 17.5 fF (hi) and 110 to 148 fF (lo) over tt, ss_cold and ff_hot (``make review-r5``, extracted core); at the crossings bw_hi spans 819 to 1586 Hz and bw_lo 907 to 1315 Hz, and pm_hi and pm_lo 85.8 to 90.5 deg (``make review-crossings``). Before B1 the effective Cf was 21.3 to 31.2 fF (hi), and bw_hi at ss_cold 525 Hz.
    * - R6
      - A free-running clock in the long transients would overrun the CI budget.
      - breaks the 30-minute aim
@@ -86,7 +86,7 @@ Review of the plan
        0.16 of the input gm.
      - noise bench in CI; ``make review-r7`` (each device's 1/f at the output, tt and
        ff_hot)
-     - Met. Of the 173 fA (tt) and 180 fA (ff_hot) of the review deck, the two OTA input devices and the two loads give 40.7 to 52.0 fA of 1/f each and every other device under 8 fA; the rest is the detector shunt.
+     - Met. Of the 163 fA (tt) and 170 fA (ff_hot) of the review deck, with the OTA's lvt loads of B5, the two OTA input devices give 36 to 40 fA of 1/f each, the OTA's bias sink and the bias reference diode about 20 fA each through the tail current, the loads 15 to 17 fA and every other device under 12 fA; the rest is the detector shunt (``make review-r7``, doc/review/flicker.txt).
 
 Cases of the second review
 --------------------------
@@ -192,7 +192,7 @@ Review of the first cut
        fit follows. The layout fault puts a DAC leg on the wrong line
        (tests/faults/fbcore_leg4_on_leg3.patch, caught by LVS in signoff/fbcore.toml).
      - faults check of both configurations in CI
-     - Met: all three are caught in the CI run of commit 78b2d2c. The swapped pair puts zt_held_hi at 1.5e-8 to 5.6e-8 of 10 GOhm; the short stack gives chop_typical_hi 0.879 at tt, and on a patched copy it moves the model's Zt at 100 Hz from 1.010 to 0.897 of nominal, still within 0.17 % of the transistors (model bench, ``signoff sim`` at tt); the misplaced leg fails LVS (55 nfet_01v8 in the layout against 56 in the schematic). The logic fault, the overlap dropped from a change to hi, gives 309 failures of logic_bench in the same run.
+     - Met: all three are caught in the CI run of commit 6326a37. The swapped pair puts zt_held_hi at 1.3e-8 to 5.8e-8 of 10 GOhm; the short stack gives chop_typical_hi 0.879 at tt, and on a patched copy it moves the model's Zt at 100 Hz from 0.998 to 0.888 of nominal, still within 0.03 % of the transistors (model bench, ``signoff sim`` at tt); the misplaced leg fails LVS (55 nfet_01v8 in the layout against 56 in the schematic). The logic fault, the overlap dropped from a change to hi, gives 309 failures of logic_bench in the same run.
    * - W3
      - The well junctions are no kit devices, so LVS refuses them in a drawn cell, and Magic
        extracts no junction current.
@@ -213,8 +213,8 @@ Review of the first cut
      - The buffer goes into the model and its fitted block simulations.
      - model bench in CI
      - Met: the model's column buffer is fitted from the buffer's own run into 2 pF (gain 0.844
-       at tt), and the model matches the channel at 100 Hz within 0.21 % (hi) and 0.11 % (lo)
-       at tt, 0.69 % at most over the corners (CI run of commit 78b2d2c).
+       at tt), and the model matches the channel at 100 Hz within 0.03 % (hi) and 0.02 % (lo)
+       at tt, 0.50 % at most over the corners (CI run of commit 6326a37).
 
 Review of the overload clamp
 ----------------------------
@@ -263,6 +263,134 @@ the specification, the plan and the change.
      - ac bench in CI and at every crossing
      - Met (R5).
 
+Review of the built specification
+---------------------------------
+
+The built channel (feedback core drawn, model, logic and flow) was reviewed with held-out runs
+that no row makes: lamps of 2 and 30 times full scale and a ramped lamp, five more crossings,
+two fresh 40-sample trim draws, the model at 0 and 70 C at three codes, chanctl's reset at any
+clock phase and fast range toggling, and the flow at 1 MHz. Those held. The findings below did
+not, and V1 to V5 are faults in the plan of the work that followed. Figures marked CI come from
+the CI run of commit 6326a37.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 16 16
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - B1
+     - The ac bench at ss_cold over 40 samples of fresh seeds, typical codes held: bw_hi 394
+       to 652 Hz, up to 20 of 40 below 500 Hz. Bandwidth times Zt was nearly constant, so the
+       nominal die sat 5 % above the floor and every high-Zt die was slower.
+     - major
+     - The shunt on the chain was taken off before the MIM units shrank: each well track runs
+       between two tracks of its own gate net, a guard that the follower drives at 0.985 of
+       the well's swing, and the vss shields between bank columns are gone. The units went
+       from 5 x 5 to 3.6 x 3.6 um (hi) and from 12 x 12.5 to 10.5 x 10.5 um (lo). The
+       shunt-to-bridge ratio of the hi chain fell from 0.65 to 0.55 and its effective Cf from
+       26.0 to 14.4 fF at tt (doc/notes/hi-peaking.md).
+     - own rows bw_hi_mismatch, bw_lo_mismatch, zt_flat_hi and zt_flat_lo (ac bench, 40
+       samples at ss_cold and ff_hot) in CI; ``make review-r5``; ``make review-crossings``
+     - Met (CI): bw_hi 683 to 1128 Hz at ss_cold and 1057 to 1864 Hz at ff_hot over the 40
+       samples, bw_lo 727 to 1099 and 1095 to 1579 Hz; flat_hi 0.996 to 1.006 and flat_lo
+       1.002 to 1.010 over both corners. A fresh draw at ss_cold (seed 7) gives at least
+       725 Hz (hi) and 744 Hz (lo) (``signoff sim ... ac --corner ss_cold --samples 40 --seed
+       7``). The hi response peaks 0.6 % at tt and 2.8 % at ff_hot, above the trim frequency.
+       Effective Cf 11.6 to 17.5 fF (hi) and 110 to 148 fF (lo) over the three corners
+       (doc/review/fbnet_cf.txt).
+   * - B2
+     - With the tt card the model read 5.1 to 5.5 % below the transistors at 1 kHz and 70 C
+       in hi, while it held within 0.55 % at 100 Hz.
+     - minor
+     - The cause was no temperature effect of the circuit. The kit's transistors split their
+       channel charge 40/60, so every element half and both clamp devices, which sit at zero
+       drain-source voltage, step in capacitance when the channel's out - in offset changes
+       sign, and that sign moves with temperature as the leakage at IN overtakes the OTA's
+       offset through the detector shunt. The model's network and clamp capacitances are
+       charges whose derivative steps with the sign of the device's own voltage, fitted from
+       blocks held 3 mV either side of IN, with a linear drift from a second temperature, and
+       the model carries the leakage at IN and the offset's drift
+       (doc/notes/model-temperature.md).
+     - ``make review-model-temperature`` (doc/review/model_temperature.txt: 0, 27, 50, 60
+       and 70 C, 100 Hz and 1 kHz, both ranges, codes 5, 13 and 28, shunts 1 and 10 GOhm);
+       model rows in CI
+     - 119 of 120 points within the 2 % aim. The miss stays listed: -2.25 % at 60 C, 1 kHz,
+       lo, code 5, 1 GOhm, where the lo range's sign change now lies. With the step in
+       temperature that the first fix used, 10 of the 60 points at 10 GOhm missed, up to
+       -7.55 %. Model rows 0.03 % (hi) and 0.02 % (lo) at tt (CI).
+   * - B3
+     - The lo range's noise was nowhere printed.
+     - minor
+     - The noise bench runs both ranges and prints in_lo_rms_fa, which no row reads.
+     - noise bench in CI
+     - Printed (CI): 189.7 fA rms at tt, 1 Hz to 1 kHz.
+   * - B4
+     - TRIM_HI and TRIM_LO reach the DAC unregistered, so bits changed with skew pass
+       intermediate codes.
+     - note
+     - The datasheet's pin table says so, and asks for static levels.
+     - doc/datasheet.md
+     - Written down.
+   * - B5
+     - An ac source on VDD referred to the input gave 705 fA per mV at 100 Hz in hi at tt,
+       about 1.1 pF from VDD to IN, through the OTA input pair's gate capacitance to its
+       well on VDD.
+     - major
+     - The pair's well goes to its tail. The mirror and load are nfet_01v8_lvt with 60 kOhm
+       degeneration and a 23 kOhm drain-balance resistor, so the input drains keep their
+       saturation at fs and ff_hot without the body effect (doc/notes/ota-supply-path.md).
+     - own rows psrr_hi and psrr_lo (psrr bench, 5 Hz and 100 Hz, every corner) in CI;
+       ``make review-crossings`` (OTA open loop)
+     - Met (CI): psrr_hi 9.0 to 12.2 fA/mV (limit 20) and psrr_lo 32.3 to 33.1 fA/mV (limit
+       200) over the corners, against 650 to 771 fA/mV before. The largest remaining paths are
+       the OTA's tail current at 100 Hz (5.6 fA/mV) and the column buffer's 32 mV at COL per
+       V of VDD at 5 Hz. At the crossings the OTA's gain is 82.6 to 84.1 dB, and its
+       smallest input-drain VSD 0.316 V (ff 70 C, passives high).
+   * - V1
+     - Parking a row in pending after three attempts would let a locked row met today be
+       given up with a green CI.
+     - process
+     - A row once met stays met; only rows that a piece of work adds may stand in pending.
+     - CI
+     - Every row met before is met (CI); signoff/pending is empty.
+   * - V2
+     - A fault drawn in a layout script alone fails LVS, and a schematic patch alone no
+       longer reaches an extracted block.
+     - would lose the faults once more blocks are drawn
+     - Each circuit fault of a drawn block patches its schematic and its layout script alike;
+       a drawing-only slip is a block's own LVS fault.
+     - faults check in CI
+     - The circuit faults are still in blocks that stay schematic (OTA, bias), so they apply
+       as before; the rule applies once those blocks are drawn.
+   * - V3
+     - Shrinking the hi MIM units alone raises the shunt-to-bridge ratio that made the hi
+       range peak, and only chop_typical_hi at tt would see it.
+     - would hide peaking
+     - The shunt came down with the bridge (B1), and the zt_flat rows judge every sample at
+       ss_cold and ff_hot.
+     - zt_flat_hi and zt_flat_lo in CI
+     - See B1.
+   * - V4
+     - The typical codes and the model's tt card are committed files whose generators CI does
+       not run, so after a change to the core the rows would be judged at stale codes.
+     - would judge rows at the wrong code
+     - Both were rewritten on the merged design before the rows were judged.
+     - ``python3 -m aegpyro.trimbench --typical``; ``python3 -m aegpyro.modelbench --card``
+     - The typical codes stay 13 and 13 on the redrawn core with the new OTA, so
+       benches/typical_codes.sp is unchanged; the card was rewritten.
+   * - V5
+     - Block limits taken from the first-cut budgets fail the unchanged design, and limits
+       taken from the schematic's own figure test nothing.
+     - would make the blocks' own rows meaningless
+     - Each block's limit is set from the channel need that it serves, once the block is drawn.
+     - the blocks' own configurations
+     - Open: the OTA, bias, column buffer and clamp are not drawn yet.
+
 Found while building
 --------------------
 
@@ -283,7 +411,7 @@ Found while building
      - Each network is drawn as a bank in chain order with vss shields between its columns;
        OUT reaches only the first element (doc/notes/out-coupling.md). The banks keep their
        chain order rather than an interleaved common-centroid array, because a series ladder
-       averages a linear gradient out to first order, and dummy units close every bank.
+       averages a linear gradient out to first order, and dummy units close every bank. The shields between the columns later went, because they loaded every joint (B1), and only the end shields of each bank remain.
      - ``make review-r5``; ac in CI
      - See R5.
    * - L2
@@ -301,7 +429,26 @@ Found while building
      - The four units of an element span the whole element, a quarter of the area for the
        same capacitance (doc/notes/hi-peaking.md); typical codes 13 and 13.
      - ac and chop benches in CI
-     - Met on the extracted core (CI run of commit fb457a9): chop_typical_hi 0.987 and chop_typical_lo 0.987 at tt; chop_hi and chop_lo 0.946 to 1.036 over the corners. The hi transimpedance peaks 2.1 % at 200 Hz at tt, 4.9 % at ff_hot and 0.7 % at ss_cold (ac bench).
+     - Met on the extracted core (CI run of commit fb457a9): chop_typical_hi 0.987 and chop_typical_lo 0.987 at tt; chop_hi and chop_lo 0.946 to 1.036 over the corners. The hi transimpedance peaked 2.1 % at 200 Hz at tt, 4.9 % at ff_hot and 0.7 % at ss_cold (ac bench). On the redrawn core of B1 it peaks 0.6 % at tt and 2.8 % at ff_hot, and chop_typical_hi and chop_typical_lo are 0.986 and 0.987 (CI).
+   * - L4
+     - With the shields taken from between the bank columns, the far row of dummy MIM units
+       floated, and the network alone read 467 GOhm (hi) and 6.7 GOhm (lo) at 1 Hz.
+     - breaks every hi row
+     - The far row reaches vss through a metal4 rail between the two end shields
+       (doc/notes/bank-dummy-rail.md).
+     - LVS of signoff/fbcore.toml; ac in CI
+     - Met: the chains read 12.0 and 1.2 GOhm again, and LVS matches.
+   * - L5
+     - The kit's 40/60 charge partition steps the capacitance of the clamp's up device and of
+       the element halves with the sign of out - in. On the earlier core at ss 70 C, 0.25 mV
+       of input offset moved bw_hi between 551 and 505 Hz.
+     - thin margin
+     - No circuit change: the redrawn core leaves bw_hi far above 500 Hz, and the bandwidth
+       rows over mismatch take both signs as the samples give them. The model follows the
+       step (B2).
+     - bw_hi_mismatch in CI; ``make review-crossings``
+     - Met: bw_hi at least 683 Hz over 40 samples at ss_cold (CI) and 819 Hz at the
+       crossings (ss 70 C).
    * - X1
      - Each block's shortest bench at the crossings of supply, temperature, process and
        passives (ss 0 C 1.62 V, ff 70 C 1.62 V, ss 70 C, ff 0 C 1.98 V, sf, fs, and both
