@@ -34,6 +34,13 @@ def write_final(write_data, path, value):
     write_data(path, "vdd", [1.8], {"col_final": [value]})
 
 
+def garble(path, index, old, new):
+    """Replace the first old with new on line index of a written data file."""
+    text = path.read_text().splitlines()
+    text[index] = text[index].replace(old, new, 1)
+    path.write_text("\n".join(text) + "\n")
+
+
 # AC
 
 def test_ac(folder, write_data, capsys):
@@ -216,9 +223,7 @@ def test_psrr_garbled_inputs(folder, write_data, capsys):
     assert "psrr_lo.dat: no vector 'supply'" in capsys.readouterr().err
 
     write_data(folder / "psrr_lo.dat", "frequency", FREQ, supply_path(np.full(FREQ.size, 1e9 + 0j), capacitive(1e-12)))
-    text = (folder / "psrr_lo.dat").read_text().splitlines()
-    text[150] = text[150].replace("e-", "e-x", 1)
-    (folder / "psrr_lo.dat").write_text("\n".join(text) + "\n")
+    garble(folder / "psrr_lo.dat", 150, "e-", "e-x")
     assert post.main(["psrr"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
@@ -545,9 +550,7 @@ def test_empty_folder_fails(folder, capsys, bench):
 def test_garbled_input_fails(folder, write_data, capsys):
     write_data(folder / "ac_hi.dat", "frequency", FREQ, {"zt": 1e10 / (1 + 1j * FREQ / 1500)})
     write_data(folder / "ac_lo.dat", "frequency", FREQ, {"zt": 1e9 / (1 + 1j * FREQ / 1500)})
-    text = (folder / "ac_lo.dat").read_text().splitlines()
-    text[300] = text[300].replace("e+", "e+x", 1)
-    (folder / "ac_lo.dat").write_text("\n".join(text) + "\n")
+    garble(folder / "ac_lo.dat", 300, "e+", "e+x")
     assert post.main(["ac"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
