@@ -192,6 +192,14 @@ def block_responses(freq, vectors):
     return networks, clamp
 
 
+def block_point(irefs, currents, vos, ac):
+    """The blocks' figures at one temperature, from its iref pins, held copies, offset and responses."""
+    conductance, leakage = held_blocks(currents)
+    networks, clamp = block_responses(ac["frequency"], ac)
+    return {"iref": {"hi": irefs[0], "lo": irefs[2]}, "conductance": conductance, "leakage": leakage,
+            "networks": networks, "clamp": clamp, "vos": vos, "amplifier": model.dominant_pole(ac["frequency"], ac["a_ota"])}
+
+
 def fit(sections, ac, others_ac, celsius, code_hi, code_lo):
     """Model parameters from the block runs.
 
@@ -205,11 +213,8 @@ def fit(sections, ac, others_ac, celsius, code_hi, code_lo):
     found = {"tfit": celsius, "riref": viref / irefs[0], "vsign": SIGN_WIDTH}
 
     # EVERY TEMPERATURE
-    conductance, leakage = held_blocks(need(sections, "held", None, HELD_CURRENTS))
-    networks, clamp = block_responses(freq, ac)
-    points = {celsius: {"iref": {"hi": irefs[0], "lo": irefs[2]}, "conductance": conductance, "leakage": leakage,
-                        "networks": networks, "clamp": clamp, "vos": vinn - vcm,
-                        "amplifier": model.dominant_pole(freq, ac["a_ota"])}}
+    points = {celsius: block_point(irefs, need(sections, "held", None, HELD_CURRENTS), vinn - vcm, ac)}
+    conductance, networks, clamp = (points[celsius][key] for key in ("conductance", "networks", "clamp"))
     for other in other_celsius(celsius):
         *other_irefs, vos, iptat = need(sections, "temp", f"{other:g}", [*IREF_PINS, "vos", "iptat"])
         if abs(iptat / ptat_amps(other) - 1) > 1e-6:
@@ -218,11 +223,7 @@ def fit(sections, ac, others_ac, celsius, code_hi, code_lo):
             reference_current(measured, iptat, other)
         if other not in others_ac:
             raise MeasurementError(f"no block responses at {other:g} C")
-        other_conductance, other_leakage = held_blocks(need(sections, "temp", f"{other:g}", HELD_CURRENTS))
-        other_networks, other_clamp = block_responses(others_ac[other]["frequency"], others_ac[other])
-        points[other] = {"iref": {"hi": other_irefs[0], "lo": other_irefs[2]}, "conductance": other_conductance,
-                         "leakage": other_leakage, "networks": other_networks, "clamp": other_clamp, "vos": vos,
-                         "amplifier": model.dominant_pole(others_ac[other]["frequency"], others_ac[other]["a_ota"])}
+        points[other] = block_point(other_irefs, need(sections, "temp", f"{other:g}", HELD_CURRENTS), vos, others_ac[other])
 
     def drift(value, relative=True):
         return model.temperature_coefficient({t: value(point) for t, point in points.items()}, celsius, relative)
