@@ -249,10 +249,10 @@ the specification, the plan and the change.
      - ``make review-crossings`` (clamp_iv)
      - Met with thin margin on the upward side. The leakage at 100 mV is at most 39 fA (ff at 70 C, against 50 fA, 0.5 % of the hi full scale). At ss_cold the up device carries 1 nA at VCM + 0.63 V, that is OUT = 1.43 V, where the OTA's gain has fallen 10 dB (swing_top_v 1.432 V); the recover rows with an upward pulse are met there all the same.
    * - K3
-     - While the clamp carries an overload in the hi range, its conductance turns the loop
-       into one with 23 to 34 deg of margin at 10 to 15 kHz.
+     - While the clamp carries a hi-range overload, the loop has little phase margin, least
+       with current flowing into IN, shrinking as it grows; OUT rings.
      - cosmetic
-     - No change: the ringing decays in under 0.1 ms, and the recover rows judge what follows.
+     - No change: no reading is valid during an overload; the recover rows judge what follows.
      - recover rows in CI
      - See F1.
    * - K4

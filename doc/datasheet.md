@@ -241,8 +241,8 @@ The settle state was planned because the power-up can leave about 0.1 V of error
 | after | output within 5 mV | from run |
 |---|---|---|
 | power-up | by 20 ms after the supply ramp starts, with RST_N released 1 ms after it. The settle state ends 8.8 ms after the ramp starts. | powerup bench, CI run of 6326a37 (at most 0.0006 mV at 20 ms) |
-| change to hi | 0.76 ms after the RANGE edge, and at every corner by 20 ms (settling row) | range bench at tt, 5 pA, extracted core, and the CI row |
-| change to lo | 16.25 ms after the RANGE edge, after the 512-clock boost window, and at every corner by 20 ms (settling row) | range bench at tt, 5 pA, extracted core, and the CI row |
+| change to hi | 0.56 ms after the RANGE edge, and at every corner by 20 ms (settling row) | range bench at tt on the design of commit 6326a37 (see Curves), 5 pA, extracted core, and the CI row |
+| change to lo | 16.2 ms after the RANGE edge, after the 512-clock boost window, and at every corner by 20 ms (settling row) | range bench at tt on the design of commit 6326a37 (see Curves), 5 pA, extracted core, and the CI row |
 
 Note that while boost is on, COL reads the lo range at about a quarter of its transimpedance, so no reading is valid in the settle state or in the boost window. CLK must run until the window has ended, because a stopped clock leaves the lo network boosted.
 
@@ -261,7 +261,7 @@ Both are nfet_01v8 devices in the substrate, so every junction on IN is n+ to VS
 - 20 ms after 100 ms of ten times full scale, both ranges are within 0.0009 mV of the held channel in all 36 cases at tt, ss_cold and ff_hot (recover rows, CI run of 6326a37). No range change is needed.
 - Over 40 mismatch samples at ss_cold (10 GOhm, positive pulse, lamp in range after it), every sample is within 0.47 mV (hi) and 0.0046 mV (lo) of its value before the pulse.
 - The lo range with 400 pA, then 100 pA, and a 10 GOhm shunt at ss_cold, the case that latched before the clamp, is 0.00056 mV from its held channel 20 ms after the pulse (`signoff sim signoff/aegpyrochannel.toml recover --corner ss_cold --at pulse=40p --at shunt=10g --at after=1 --at sign=1`, extracted core).
-- While the clamp carries an overload in the hi range, its conductance leaves the loop 23 to 34 deg of margin at 10 to 15 kHz. The ringing decays in under 0.1 ms.
+- While the clamp carries an overload in the hi range, the loop has little phase margin, least with the current flowing into IN (the down device conducting), where the margin shrinks as the current grows, and OUT rings after each change of the current. No bench of the project measures the loop while the clamp conducts. No reading is valid during the overload, and the recover rows judge what follows.
 
 A strong lamp can rail the hi range, after which the system changes to lo. The overload bench holds the hi range under 100 pA for 100 ms and then changes to lo with the lamp still on. The clamp keeps IN at VCM while hi is railed, and chanctl holds boost for 512 clocks after the lo switch closes, so the lo chain clears what is left at IN within the window. 20 ms after the change the output is within 0.0063 mV of the held lo channel at every corner with shunts of 1 and 10 GOhm (range_overload_to_lo, CI run of 6326a37).
 
@@ -271,7 +271,7 @@ Each die is trimmed once, at 1.8 V and 27 C, in each range. The trim bench in CI
 
 1. Power the channel with the system's own IREF source, or one calibrated to it, because the element resistance scales with the DAC current and so inversely with IREF. Release RST_N and run CLK through the settle state and each range change.
 2. Keep the detector between IN and VCM, or a 20 pF capacitor of known value in its place. The trim bench has the detector model (20 pF, 1 GOhm) in place. The Zt at 100 Hz depends on the input capacitance and the shunt only through the loop gain, so either fixture gives the bench's figure within the loop's own error.
-3. Apply a known 100 Hz sine current into IN. A sine voltage referred to VCM drives IN through an injection capacitor of known value (for example 1 pF, whose impedance at 100 Hz is 1.59 GOhm), so I = 2 pi f C V, and IN, held at VCM by the loop, moves by microvolts. We use 5 pA amplitude in hi (7.96 mV across 1 pF) and 50 pA in lo (79.6 mV), half of full scale. At code 0, where Zt is highest, this keeps COL within the 100 mV of full scale for every die of the CI run. The die with the highest Zt (+10.5 % at code 16) has about 40/24 of that at code 0, where the DAC carries 24 LSB instead of 40, so 5 pA gives about 92 mV. The fundamental's compression at +-100 mV is 0.05 % (hi) and 0.07 % (lo) at tt, so the large signal reads the small-signal Zt that the bench trims.
+3. Apply a known 100 Hz sine current into IN. A sine voltage referred to VCM drives IN through an injection capacitor of known value (for example 1 pF, whose impedance at 100 Hz is 1.59 GOhm), so I = 2 pi f C V, and IN, held at VCM by the loop, moves by microvolts. We use 5 pA amplitude in hi (7.96 mV across 1 pF) and 50 pA in lo (79.6 mV), half of full scale. At code 0, where Zt is highest, this keeps COL within the 100 mV of full scale for every die of the CI run. The die with the highest Zt (+10.5 % at code 16) has about 40/24 of that at code 0, where the DAC carries 24 LSB instead of 40, so 5 pA gives about 92 mV. The fundamental's compression at +-100 mV is 0.09 % (hi) and 0.07 % (lo) at tt (CI run of 6326a37, extracted core), so the large signal reads the small-signal Zt that the bench trims.
 4. Measure COL with COL_SEL high and a load near 2 pF, through a buffer of high input impedance. Take the amplitude of the 100 Hz fundamental over ten whole periods (a sine fit at the known frequency, or one DFT bin), which also rejects the DC level of COL. Zt is that amplitude over the current's amplitude, from IN to COL, so the column buffer's gain is inside the trim.
 5. Search the code as aegpyro.trim.search does, for each range in turn with TRIM_HI or TRIM_LO driven by the tester. It measures codes 0 and 31 first and takes the direction from them (Zt falls as the code rises). If nominal lies beyond either end, that end code is chosen. Otherwise it bisects the crossing of nominal between 0 and 31 in four or five measurements, keeping one code on each side of nominal, and takes the closer of the last two. It then measures each neighbour of the chosen code that it has not yet measured, moves to one that is closer and repeats. A die whose Zt is monotonic in the code needs at most 8 measurements a range. The die is rejected when the two end codes read the same, when the measured values are not monotonic in the code, or when the chosen code is 0 or 31 (the trim span is exhausted).
 6. Store the two codes in the system's non-volatile store. chanctl holds no trim data. In use, the store drives TRIM_HI[4:0] and TRIM_LO[4:0] with static levels, and chanctl applies the code of the selected range.
