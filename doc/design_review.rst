@@ -250,7 +250,7 @@ the specification, the plan and the change.
      - Met with thin margin on the upward side. The leakage at 100 mV is at most 39 fA (ff at 70 C, against 50 fA, 0.5 % of the hi full scale). At ss_cold the up device carries 1 nA at VCM + 0.63 V, that is OUT = 1.43 V, where the OTA's gain has fallen 10 dB (swing_top_v 1.432 V); the recover rows with an upward pulse are met there all the same.
    * - K3
      - While the clamp carries a hi-range overload, the loop has little phase margin, least
-       with current flowing into IN, shrinking as it grows; OUT rings.
+       with current into IN, falling as that current grows; OUT rings.
      - cosmetic
      - No change: no reading is valid during an overload; the recover rows judge what follows.
      - recover rows in CI
